@@ -28,6 +28,14 @@ worst attenuation is (2 pi / 32)^2 / 12 = 0.32 % (0.028 dB), and IM3, a ratio of
 neighbouring frequencies, moves far less. A record step that varies with the signal
 modulates that attenuation and can make sidebands at the IM3 frequencies: the bench sets its
 time step from a measured floor (the architecture, Benches: trim), not from this rule alone.
+
+Numerical floor (IM3 of a linear two-tone record, 0.1 V at 9.5 and 10.5 MHz, window 1-3 us,
+values rounded to the 9 digits wrdata writes; synthetic records, no circuit), from the tests
+in tests/test_fourier.py (test_floor_*), run with pytest on numpy 2.4:
+    random steps, largest 0.05 ns (the code's own floor)          -174 dBc
+    random steps, largest 1 ns (a transient's grid)                 -106 dBc
+    steps locked to the 1 MHz envelope, 0.25 to 1 ns (worst case)   -83 dBc
+The worst case scales as the square of the largest step (about 12 dB per halving).
 """
 
 from __future__ import annotations
@@ -122,7 +130,7 @@ def load_wrdata(path) -> dict[str, np.ndarray]:
     if bad.size:
         i = int(bad[0])
         raise ValueError(f"wrdata file {path!r}: scale {names[0]!r} is not strictly increasing "
-                         f"at lines {i + 2}-{i + 3} ({scale[i]!r} then {scale[i + 1]!r})")
+                         f"at lines {i + 2}-{i + 3} ({float(scale[i])!r} then {float(scale[i + 1])!r})")
     return {n: data[:, c].copy() for c, n in enumerate(names)}
 
 
@@ -155,6 +163,8 @@ def _check_record(t, y):
 
 def _cycles(freq: float, t_start: float, t_stop: float) -> int:
     """Whole number of periods of freq in the window, else ValueError."""
+    if not (math.isfinite(t_start) and math.isfinite(t_stop)) or t_stop <= t_start:
+        raise ValueError(f"window {t_start!r}..{t_stop!r}: need t_start < t_stop, finite")
     if not (math.isfinite(freq) and freq > 0.0):
         raise ValueError(f"frequency must be positive and finite, got {freq!r}")
     c = freq * (t_stop - t_start)
