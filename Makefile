@@ -22,6 +22,7 @@ build/netlist/%.spice: xschem/%.sch
 
 chain: netlists
 	signoff sim signoff/orpwell.toml chain --corner tt
+	@echo; cat build/signoff/orpwell.sim.chain/spec/table.md
 
 unit:
 	$(PYTHON) -m pytest -q tests

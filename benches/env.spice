@@ -20,7 +20,8 @@ rln lgn1 rfg_n {rl}
 .ends rfenv
 
 * LO: a differential trapezoid at flo, 50 ps 10-90 edges (62.5 ps 0-100), 0.6 V peak to
-* peak on each side about 0 V, 50 ohm per side. run=0 stops it: both sides static at 0 V.
+* peak on each side about 0 V, 50 ohm per side. run scales the swing (1: the
+* specification's LO); to stop the LO use lostop below.
 .subckt loenv lo_p lo_n flo=2.44g run=1
 .param tp={1/flo} tr=62.5p
 vlp lp 0 pulse({-0.3*run} {0.3*run} 0 {tr} {tr} {tp/2-tr} {tp})
@@ -28,6 +29,14 @@ vln ln 0 pulse({0.3*run} {-0.3*run} 0 {tr} {tr} {tp/2-tr} {tp})
 rlp lp lo_p 50
 rln ln lo_n 50
 .ends loenv
+
+* LO stopped: both sides static at 0 V through their 50 ohm (a stopped LO on silicon). A
+* source of its own, since a pulse source of zero swing still sets breakpoints every LO
+* edge and slows a long transient to picosecond steps.
+.subckt lostop lo_p lo_n
+rlp lo_p 0 50
+rln lo_n 0 50
+.ends lostop
 
 * IF output load: 2 pF || 10 kohm to vcm_load = 0.75 V, a fixed level standing for the
 * next stage's common mode (it does not follow the supply).
@@ -51,12 +60,13 @@ eb3 b3 0 vdd 0 {floor(code/8)-2*floor(code/16)}
 
 * Everything that the macro's pins see at once: iref (10 uA from vdd into the pin), the RF
 * source and gate inductors, the LO, the trim pins and the IF load. A bench instantiates
-* this beside the macro (orpwell, orpwell_pha or orpwell_phb) on the same nets.
+* this beside the macro (orpwell, orpwell_pha or orpwell_phb) on the same nets. The LO is
+* stopped here: the benches that use it run with the LO stopped or frozen.
 .subckt macroenv rfg_p rfg_n lo_p lo_n if_out iref t0 t1 t2 t3 vdd
-+ code=0 lorun=1 amp=0 acmag=0 freq=2.48g
++ code=0 amp=0 acmag=0 freq=2.48g
 iref vdd iref 10u
 xrf rf_p rf_n rfg_p rfg_n rfenv amp={amp} acmag={acmag} freq={freq}
-xlo lo_p lo_n loenv run={lorun}
+xlo lo_p lo_n lostop
 xtr t0 t1 t2 t3 vdd trimenv code={code}
 xld if_out ifload
 .ends macroenv

@@ -9,7 +9,7 @@ Orpwell startup: supply ramp 0 to vdd in 1 us, LO stopped, every node from 0 V
 .include env.spice
 
 vdd vdd 0 pwl(0 0 1u {vdd})
-xenv rfg_p rfg_n lo_p lo_n if_out iref t0 t1 t2 t3 vdd macroenv code=0 lorun=0
+xenv rfg_p rfg_n lo_p lo_n if_out iref t0 t1 t2 t3 vdd macroenv code=0
 xdut rfg_p rfg_n lo_p lo_n if_out iref t0 t1 t2 t3 vdd 0 orpwell
 
 .save v(if_out) v(xdut.xm.cm) v(vdd)

@@ -25,9 +25,9 @@ the reason for none) and the test or run that covers it. "CI" means the run is p
      - A tail gate per pair; the bias leaf gives vbtail2 (twice the running tail
        current). The frozen-phase wrappers of the top put the on pair's tail on vbtail2
        and the off pair's on vss.
-     - CI: psrr, cmfb and noise print both pairs' tail currents in each phase and their
-       phase_split figure (on-pair over off-pair current, worse phase) is held to at
-       least 10 by the project's own rows.
+     - CI: psrr, cmfb and noise print both pairs' tail currents in each phase and give
+       no figure (an ngspice error) unless each on tail carries more than ten times the
+       off tail; noise also requires a gain from the gates to the IF in each phase.
    * - R2
      - With the load returned to a fixed 0.75 V, VDD reaches the output as
        Z_L/(Z_L + R_o); an uncascoded pair (R_o 44-67 kohm) gives only -15 to -18 dB.
