@@ -14,9 +14,10 @@
 - Fix: the main pair runs at a higher overdrive (W=9 L=0.5 at 75 uA per device, gm/Id
   about 10, gm3/gm1 about -5 /V^2) so that the aux pair cancels it at about a quarter of
   its gm, and the tail is 150 uA (not 75-90 uA) to win back the gain: IF gain at 10 MHz
-  through the 6 kohm source 11.0 dB at code 0 and 8.6 dB at the trimmed code 10 (tt,
-  schematic). Code-0 IM3 is then -49.4 dBc, not -45 dBc, and the cancellation is still
-  18.8 dB at tt (trim bench, schematic). Power of ifamp + idac stays about 0.27 mW.
+  through the 6 kohm source 11.2 dB at code 0 and 8.7 dB at the trimmed code 10 (tt,
+  schematic). Code-0 IM3 is then -49.6 dBc, not -45 dBc, and the cancellation is still
+  16.5 dB at tt and at least 9.2 dB over 5 corners x 10 mismatch seeds (trim bench,
+  schematic). ifamp + idac draw about 165 uA (0.25 mW at 1.5 V).
 - Runs that showed it: the pair sweeps above, and a quasi-static two-tone study of their
   difference (numpy on the DC curves, not kept); confirmed by
   `signoff sim signoff/orpwell.toml trim --corner tt` on the schematic.

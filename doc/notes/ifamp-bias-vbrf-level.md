@@ -7,6 +7,6 @@
   vbrf = 0.85 V would leave the tail about 0.05-0.1 V.
 - Fix: the replica uses W=1 (1 um fingers, 10 uA) above a res_high_po level of about
   0.3 V, so vbrf follows the RF device and the tail keeps about 0.3 V; vbrf is about 1.1 V.
-  The rfcore owner's gate network and headroom must be checked against this level.
+  The core's gate network and headroom must be checked against this level.
 - Run that showed it: bias operating point in the trim circuit at tt (schematic) and
   single nfet diodes at 10 uA/um (ngspice, deck not kept).
