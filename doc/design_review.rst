@@ -113,3 +113,38 @@ the reason for none) and the test or run that covers it. "CI" means the run is p
        amplifier connected and the LO frozen in each phase, at least 80 MHz at every
        corner.
      - CI: cmfb prints if_pole_mhz; the project's row if_pole holds it.
+
+Changes to the plan made while building the first circuits
+-----------------------------------------------------------
+
+The first circuits depart from the plan's budgets where the kit's devices would not allow
+them. Each is recorded with its cause in the design notes; none has had the review that
+the specification asks for a change of the architecture, so they stand on the list of open
+items (architecture_review) until it is held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - #
+     - Change
+     - Reason (design note)
+   * - C1
+     - The IF amplifier's PMOS mirror, the DAC units and the bias leaf's PMOS mirrors are
+       the kit's pfet_01v8_lvt, not pfet_01v8.
+     - A pfet_01v8 diode at L of 1 um or more needs 1.2-1.33 V of source-gate voltage, which
+       leaves nothing for the NMOS stack under the mirror at 1.4 V (ifamp PMOS mirror
+       headroom).
+   * - C2
+     - Main pair tail about 150 uA at gm/Id about 10, not 75-90 uA at gm/Id 15; code-0 IM3
+       near -49.6 dBc (typical), not -45 dBc.
+     - The kit's PMOS aux pair reaches a gm3/gm1 of only about 22 /V^2, so cancelling a
+       gm/Id-15 main pair would cost about half its gain (ifamp aux gm3 ratio).
+   * - C3
+     - vbrf is about 1.12 V at typical, not 0.85 V.
+     - The RF device needs 0.76-0.81 V of gate-source voltage at its on-phase density, and
+       the tail keeps about 0.3 V under it (bias vbrf level).
+   * - C4
+     - The IF node's resistance is 1.4-3 kohm per side, not 6 kohm; the IF pole is far
+       above 80 MHz (311 MHz or more) and the core's gain still above its budget.
+     - The short load and pair devices' output resistance sets it (core IF resistance).
