@@ -4,17 +4,17 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN0 L=1 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN0 L=4 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=iref}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=d0}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {MN0: master diode, W=2 L=1: 10 uA from the iref pin (5 uA/um at L=1)} 40 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN1 L=1 W=2 nf=1 mult=1
+T {MN0: master diode nfet W=32 L=4 (4 x 8 um) at 10 uA from the iref pin: weak inversion (Vdsat about 0.1 V) so that its wide copies stay saturated at 0.11-0.2 V} 40 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN1 L=4 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -23,22 +23,22 @@ C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=pm}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=iref}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
-T {MN1: sink 10 uA into the PMOS master MP0 (copy of MN0)} 440 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MP0 L=1 W=4 nf=1 mult=1
+T {MN1: sink 10 uA into the PMOS master MP0 (copy of MN0; its drain sits at 0.2 V at ss_cold, under MP0)} 440 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MP0 L=2 W=48 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
+model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 30 0 0 {name=l9 lab=pm}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=pm}
 C {lab_pin.sym} 820 -30 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=vdd}
-T {MP0: PMOS master diode, lvt W=4 L=1 at 10 uA: gate near vdd-0.75 V, so the NMOS sinks below keep headroom at 1.4 V} 840 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MP1 L=1 W=4 nf=1 mult=1
+T {MP0: PMOS master diode pfet_01v8 W=48 L=2 (6 x 8 um) at 10 uA: weak inversion, flat output (copies keep 0.95 of the current at Vsd = 0.15 V, the lvt loses 15-25 %)} 840 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MP1 L=2 W=48 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
+model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l13 lab=vbn}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=pm}
 C {lab_pin.sym} 1220 -30 0 0 {name=l15 lab=vdd}
@@ -54,21 +54,21 @@ C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 1620 30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 lab=vss}
 T {MN2: vbn diode W=2 L=1 at 10 uA (interface: an nfet L=1 on vbn sinks 5 uA/um)} 1640 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=MP2 L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MP2 L=2 W=48 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
+model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 0 {name=l21 lab=vbtail}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=pm}
 C {lab_pin.sym} 2020 -30 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 2020 0 0 0 {name=l24 lab=vdd}
 T {MP2: 10 uA, half of the vbtail diode current (with MP3)} 2040 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MP3 L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MP3 L=2 W=48 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
+model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 330 0 0 {name=l25 lab=vbtail}
 C {lab_pin.sym} -20 300 0 0 {name=l26 lab=pm}
 C {lab_pin.sym} 20 270 0 0 {name=l27 lab=vdd}
@@ -84,21 +84,21 @@ C {lab_pin.sym} 380 300 0 0 {name=l30 lab=vbtail}
 C {lab_pin.sym} 420 330 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 420 300 0 0 {name=l32 lab=vss}
 T {MN3: vbtail diode W=2 L=0.5 at 20 uA (interface: 10 uA/um at L=0.5, running RF tails)} 440 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 300 0 0 {name=MP4 L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MP4 L=2 W=48 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
+model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 330 0 0 {name=l33 lab=vbtail2}
 C {lab_pin.sym} 780 300 0 0 {name=l34 lab=pm}
 C {lab_pin.sym} 820 270 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 820 300 0 0 {name=l36 lab=vdd}
 T {MP4: 10 uA, half of the vbtail2 diode current (with MP5)} 840 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=MP5 L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MP5 L=2 W=48 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
+model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 330 0 0 {name=l37 lab=vbtail2}
 C {lab_pin.sym} 1180 300 0 0 {name=l38 lab=pm}
 C {lab_pin.sym} 1220 270 0 0 {name=l39 lab=vdd}
@@ -114,16 +114,16 @@ C {lab_pin.sym} 1580 300 0 0 {name=l42 lab=vbtail2}
 C {lab_pin.sym} 1620 330 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1620 300 0 0 {name=l44 lab=vss}
 T {MN4: vbtail2 diode W=1 L=0.5 at 20 uA (interface: 20 uA/um, frozen on-phase tails)} 1640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 300 0 0 {name=MP6 L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=MP6 L=2 W=48 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
+model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 330 0 0 {name=l45 lab=vbrf}
 C {lab_pin.sym} 1980 300 0 0 {name=l46 lab=pm}
 C {lab_pin.sym} 2020 270 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 2020 300 0 0 {name=l48 lab=vdd}
-T {MP6: 10 uA into the RF replica} 2040 240 0 0 0.2 0.2 {}
+T {MP6: 10 uA into the RF replica; works down to Vsd = 0.15 V (vbrf up to 1.25 V at vdd = 1.4 V)} 2040 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MN5 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -164,7 +164,7 @@ C {lab_pin.sym} 0 870 0 0 {name=l68 lab=cm3}
 C {lab_pin.sym} 0 930 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} -20 900 0 0 {name=l70 lab=vss}
 T {R6: vcmref divider unit 5 of 5} 40 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MN6 L=1 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MN6 L=4 W=30 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -173,7 +173,7 @@ C {lab_pin.sym} 420 870 0 0 {name=l71 lab=vbload}
 C {lab_pin.sym} 380 900 0 0 {name=l72 lab=iref}
 C {lab_pin.sym} 420 930 0 0 {name=l73 lab=vss}
 C {lab_pin.sym} 420 900 0 0 {name=l74 lab=vss}
-T {MN6: sink 10 uA out of the vbload diode} 440 840 0 0 0.2 0.2 {}
+T {MN6: sink 9.3 uA out of the vbload diode (30/32 of MN0: the current at which the core loads were sized, 230 uA each); weak inversion, saturated down to vbload = 0.11 V (ss_cold)} 440 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=MP7 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -184,16 +184,16 @@ C {lab_pin.sym} 780 900 0 0 {name=l76 lab=vbload}
 C {lab_pin.sym} 820 870 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 820 900 0 0 {name=l78 lab=vdd}
 T {MP7: vbload diode pfet_01v8 W=2 L=0.5 at 10 uA (the core load geometry)} 840 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 900 0 0 {name=MP8 L=1 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=MP8 L=2 W=24 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
+model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 930 0 0 {name=l79 lab=vbmain}
 C {lab_pin.sym} 1180 900 0 0 {name=l80 lab=pm}
 C {lab_pin.sym} 1220 870 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 1220 900 0 0 {name=l82 lab=vdd}
-T {MP8: 5 uA into the main pair replica} 1240 840 0 0 0.2 0.2 {}
+T {MP8: 5 uA into the main pair replica (half of MP0, 3 x 8 um)} 1240 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=MN7 L=0.5 W=0.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -204,21 +204,21 @@ C {lab_pin.sym} 1580 900 0 0 {name=l84 lab=vbmain}
 C {lab_pin.sym} 1620 930 0 0 {name=l85 lab=ym}
 C {lab_pin.sym} 1620 900 0 0 {name=l86 lab=vss}
 T {MN7: main pair replica W=0.6 L=0.5 at 5 uA (main device W=9 at 75 uA)} 1640 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 900 0 0 {name=R7 W=0.35 L=38 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 900 0 0 {name=R7 W=0.35 L=39.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 870 0 0 {name=l87 lab=ym}
 C {lab_pin.sym} 2000 930 0 0 {name=l88 lab=vss}
 C {lab_pin.sym} 1980 900 0 0 {name=l89 lab=vss}
 T {R7: ifamp tail drain level: 5 uA x R7 = about 0.19 V (tail Vdsat 0.15-0.17 V): the lowest that leaves the pair and cascode room under out = 0.55 V} 2040 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MP9 L=1 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MP9 L=2 W=24 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
+model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 0 {name=l90 lab=vbcas}
 C {lab_pin.sym} -20 1200 0 0 {name=l91 lab=pm}
 C {lab_pin.sym} 20 1170 0 0 {name=l92 lab=vdd}
 C {lab_pin.sym} 20 1200 0 0 {name=l93 lab=vdd}
-T {MP9: 5 uA into the cascode replica} 40 1140 0 0 0.2 0.2 {}
+T {MP9: 5 uA into the cascode replica (half of MP0, 3 x 8 um); Vsd only 0.11-0.15 V at 1.4 V} 40 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MN8 L=0.3 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -229,7 +229,7 @@ C {lab_pin.sym} 380 1200 0 0 {name=l95 lab=vbcas}
 C {lab_pin.sym} 420 1230 0 0 {name=l96 lab=yc}
 C {lab_pin.sym} 420 1200 0 0 {name=l97 lab=vss}
 T {MN8: cascode replica W=2 L=0.3 at 5 uA (cascode W=30 at 75 uA)} 440 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 1200 0 0 {name=R8 W=0.35 L=92 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 1200 0 0 {name=R8 W=0.35 L=86.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 1170 0 0 {name=l98 lab=yc}
 C {lab_pin.sym} 800 1230 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 780 1200 0 0 {name=l100 lab=vss}
@@ -249,7 +249,7 @@ C {lab_pin.sym} 1580 1200 0 0 {name=l105 lab=vbaux}
 C {lab_pin.sym} 1620 1170 0 0 {name=l106 lab=auxr}
 C {lab_pin.sym} 1620 1200 0 0 {name=l107 lab=vdd}
 T {MP10: aux device replica W=16 L=0.15 at 5 uA: the density of the aux devices (W=48) at the typical trim, 2 x 15 uA} 1640 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=MN9 L=1 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=MN9 L=4 W=14 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -258,7 +258,7 @@ C {lab_pin.sym} 2020 1170 0 0 {name=l108 lab=vbaux}
 C {lab_pin.sym} 1980 1200 0 0 {name=l109 lab=iref}
 C {lab_pin.sym} 2020 1230 0 0 {name=l110 lab=vss}
 C {lab_pin.sym} 2020 1200 0 0 {name=l111 lab=vss}
-T {MN9: sink 5 uA for the aux replica} 2040 1140 0 0 0.2 0.2 {}
+T {MN9: sink 4.5 uA for the aux replica (14/32 of MN0: the current the aux replica and trim were set at)} 2040 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=MP11 L=1 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -299,7 +299,7 @@ C {lab_pin.sym} 1180 1500 0 0 {name=l125 lab=vbp_dac}
 C {lab_pin.sym} 1220 1470 0 0 {name=l126 lab=vdd}
 C {lab_pin.sym} 1220 1500 0 0 {name=l127 lab=vdd}
 T {MP14: DAC reference unit 4 of 4 (lvt W=8 L=1, the DAC unit): 2.4 uA each = LSB} 1240 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=MN10 L=1 W=1.9 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=MN10 L=4 W=29.6 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -308,7 +308,12 @@ C {lab_pin.sym} 1620 1470 0 0 {name=l128 lab=vbp_dac}
 C {lab_pin.sym} 1580 1500 0 0 {name=l129 lab=iref}
 C {lab_pin.sym} 1620 1530 0 0 {name=l130 lab=vss}
 C {lab_pin.sym} 1620 1500 0 0 {name=l131 lab=vss}
-T {MN10: sink 9.5 uA out of the four DAC reference units: LSB 2.4 uA, full scale 36 uA, 1.5 x the typical need (codes 10-11, about 24 uA)} 1640 1440 0 0 0.2 0.2 {}
+T {MN10: sink 9.25 uA out of the four DAC reference units: LSB 2.4 uA, full scale 36 uA, 1.5 x the typical need (codes 10-11, about 24 uA)} 1640 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 0 0 0 {name=R10 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 -30 0 0 {name=l132 lab=iref}
+C {lab_pin.sym} 2400 30 0 0 {name=l133 lab=d0}
+C {lab_pin.sym} 2380 0 0 0 {name=l134 lab=vss}
+T {R10: drops 10 uA x R10 = about 0.3 V between the iref gate and MN0's drain, so the master runs at Vds 0.3-0.37 V, near its copies (0.12-0.6 V), not at its Vgs} 2440 -60 0 0 0.2 0.2 {}
 T {Orpwell bias: every current is a copy of iref (10 uA into the pin); no self-biased loop, so no start-up path is needed.} 0 -600 0 0 0.2 0.2 {}
 T {bias} 0 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=iref}

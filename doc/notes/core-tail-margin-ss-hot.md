@@ -1,4 +1,4 @@
-# rfcore: the RF tail keeps only about 27 mV above Vdsat at ss_hot (open)
+# rfcore: the RF tail keeps only about 27 mV above Vdsat at ss_hot (fixed later)
 
 - Symptom: tail_margin_mv = 27 mV at ss_hot against the architecture's 50 mV (chain bench,
   schematic; 66-125 mV at the other corners). The on-phase pair source sits at 0.236 V, the
@@ -13,3 +13,6 @@
   schematic, before the load share was widened).
 - Runs: `signoff sim signoff/orpwell.toml chain --corner ss_hot`; the replica current from an
   operating point of the chain circuit at ss_hot (schematic).
+- Later: fixed in the bias leaf (its mirrors now keep their current with 0.15 V across
+  them; bias mirror headroom): tail_margin_mv at ss_hot 76.6-82.3 mV (chain bench,
+  schematic).

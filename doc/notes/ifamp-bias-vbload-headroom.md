@@ -1,4 +1,4 @@
-# bias: the vbload diode leaves its sink in triode at 1.4 V, -20 C (open)
+# bias: the vbload diode leaves its sink in triode at 1.4 V, -20 C (fixed later)
 
 - Symptom: at ss, 1.4 V, -20 C the vbload diode (pfet_01v8 W=2 L=0.5, the core's load
   geometry) sits at vbload = 0.134 V, and its NMOS sink (MN6, W=2 L=1 on the iref gate,
@@ -12,3 +12,6 @@
 - Fix: not made in the bias leaf, because the diode's type and size follow the core's
   loads. A wider or lvt load (a lower Vsg) in the core, with the diode changed to match,
   removes it; left to the core's design.
+- Later: the bias leaf's sink was made wide and long (nfet_01v8 L=4, 8 um fingers, Vdsat
+  about 0.09-0.12 V) and now stays 32 mV above Vdsat at vbload = 0.120 V (ss_cold); it
+  carries 4.7 % less than at typical instead of 14-18 % (bias mirror headroom).
