@@ -48,7 +48,9 @@ xm rfg_p rfg_n lo_p lo_n if_out iref t0 t1 t2 t3 vdd 0 vbt vbt vbt vbt2 if_p if_
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+* wrdata prints numdgt digits: ngspice's time points can lie 1e-15 s apart, so 12 digits
+* keep them distinct (at 7, two printed the same and the record was refused).
+option numdgt=12
 * ---- operating point: must converge, and must be the intended one ----
 op
 let vcm_op = v(xm.cm)

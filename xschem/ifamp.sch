@@ -60,16 +60,16 @@ C {lab_pin.sym} 1180 300 0 0 {name=l26 lab=gmn}
 C {lab_pin.sym} 1220 330 0 0 {name=l27 lab=tail}
 C {lab_pin.sym} 1220 300 0 0 {name=l28 lab=vss}
 T {M2: main pair -, as M1} 1240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MT L=1 W=30 nf=6 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MT L=1 W=120 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 0 {name=l29 lab=tail}
-C {lab_pin.sym} 1580 300 0 0 {name=l30 lab=vbn}
+C {lab_pin.sym} 1580 300 0 0 {name=l30 lab=vbt}
 C {lab_pin.sym} 1620 330 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1620 300 0 0 {name=l32 lab=vss}
-T {MT: tail W=30 L=1 on vbn: 5 uA/um, 150 uA in the diode; about 140 uA at its Vds of 0.2 V (tt)} 1640 240 0 0 0.2 0.2 {}
+T {MT: tail W=120 L=1 (5 um fingers) on the local gate vbt, 16x MND: 1.25 uA/um, so Vdsat is 0.08-0.12 V and MT stays a current source at the 0.17-0.24 V that the vbmain level leaves it (129-152 uA, gds 30-93 uS over the five corners; the first cut, W=30 on vbn at 5 uA/um, sat at Vds = Vdsat with gds 110-180 uS, and the IF common mode then moved the tail current, which the mirror passed to out). Operating points of bias + ifamp + idac, code 15, schematic; see doc/notes/psrr-ifamp-tail.md} 1640 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MC1 L=0.3 W=30 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -130,6 +130,50 @@ C {lab_pin.sym} 1580 600 0 0 {name=l54 lab=gan}
 C {lab_pin.sym} 1620 570 0 0 {name=l55 lab=auxs}
 C {lab_pin.sym} 1620 600 0 0 {name=l56 lab=vdd}
 T {MA2: aux pair -, as MA1; drain crossed onto a1} 1640 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MNR L=1 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 870 0 0 {name=l57 lab=pr}
+C {lab_pin.sym} -20 900 0 0 {name=l58 lab=vbn}
+C {lab_pin.sym} 20 930 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} 20 900 0 0 {name=l60 lab=vss}
+T {MNR: copy of the vbn diode (W=2 L=1): 10 uA for the local tail bias} 40 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 900 0 0 {name=MPR L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 870 0 0 {name=l61 lab=vdd}
+C {lab_pin.sym} 380 900 0 0 {name=l62 lab=pr}
+C {lab_pin.sym} 420 930 0 0 {name=l63 lab=pr}
+C {lab_pin.sym} 420 900 0 0 {name=l64 lab=vdd}
+T {MPR: lvt diode W=4 L=1 (the bias leaf's mirror geometry), 10 uA: Vsg about 0.6 V leaves MNR about 0.8 V at 1.4 V} 440 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 900 0 0 {name=MPO L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 870 0 0 {name=l65 lab=vdd}
+C {lab_pin.sym} 780 900 0 0 {name=l66 lab=pr}
+C {lab_pin.sym} 820 930 0 0 {name=l67 lab=vbt}
+C {lab_pin.sym} 820 900 0 0 {name=l68 lab=vdd}
+T {MPO: mirror output, matched to MPR: 10 uA into MND} 840 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=MND L=1 W=7.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 870 0 0 {name=l69 lab=vbt}
+C {lab_pin.sym} 1180 900 0 0 {name=l70 lab=vbt}
+C {lab_pin.sym} 1220 930 0 0 {name=l71 lab=vss}
+C {lab_pin.sym} 1220 900 0 0 {name=l72 lab=vss}
+T {MND: tail diode W=7.5 L=1 at 10 uA (1.25 uA/um, a quarter of the vbn density): sets MT's gate at a low overdrive} 1240 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 900 0 0 {name=CT model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 870 0 0 {name=l73 lab=vbt}
+C {lab_pin.sym} 1600 930 0 0 {name=l74 lab=vss}
+T {CT: about 1.9 pF on vbt: holds MT's gate against the tail node's swing through MT's Cgd at 10 MHz (without it MT's gm turns that coupling into common-mode tail current)} 1640 840 0 0 0.2 0.2 {}
 T {Orpwell IF amplifier: AC-coupled main NMOS pair (own bias vbmain) with NMOS cascodes into an lvt PMOS mirror, single-ended out; aux PMOS pair (own bias vbaux) with its drains crossed onto the cascode sources a1/a2, tail auxs from the current DAC, cancels the main pair cubic term. Schematic figures: benches/trim.py.} 0 -600 0 0 0.2 0.2 {}
 T {ifamp} 0 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=in_p}

@@ -13,11 +13,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CIN model=cap_mim_m3_1 W=24 L=24
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=g1}
 T {input AC coupling, about 1.2 pF: about 4x the first inverter input (Miller included), so that the gate keeps most of the 0.6 V peak to peak LO} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RFB W=0.35 L=4.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RFB W=0.35 L=1.8 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l3 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l4 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l5 sig_type=std_logic lab=vss}
-T {shunt feedback, about 5 kohm: self-biases the first inverter at its trip point; low so that a step of the LO level settles in a few ns (5 kohm x 1.2 pF = 6 ns with the inverter saturated)} 440 40 0 0 0.2 0.2 {}
+T {shunt feedback, about 2 kohm: self-biases the first inverter at its trip point. Low so that a step of the LO level settles in a few ns, and so that the input MIM does not lift the feedback at 10 MHz: with 5 kohm the input node lagged the output (RC zero near 27 MHz), the driver amplified the difference, and the frozen output moved 2.6x vdd at 10 MHz (supply rejection, doc/notes/psrr-lobuf-feedback.md)} 440 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN1 L=0.15 W=24 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} 20 570 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l40 sig_type=std_logic lab=vbl}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l41 sig_type=std_logic lab=if_p}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l42 sig_type=std_logic lab=vdd}
-T {fixed load share of if_p: 60/0.5 on the vbload diode (2/0.5 at 10 uA); at Vsd 0.6 V it carries about 230 uA, 75 % of the side current (45/0.5 gave only 174 uA at tt, leaving 44 % to the CMFB share); L=0.5 for output resistance, 75 % of the side current; L=0.35 for output resistance} 40 640 0 0 0.2 0.2 {}
+T {fixed load share of if_p: 60/0.5 on the vbload diode (2/0.5 at 10 uA); at Vsd 0.6 V it carries about 230 uA, 75 % of the side current (45/0.5 gave only 174 uA at tt, leaving 44 % to the CMFB share); L=0.5 for output resistance} 40 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MLn L=0.5 W=60 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
