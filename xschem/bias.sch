@@ -123,7 +123,7 @@ C {lab_pin.sym} 2020 330 0 0 {name=l45 lab=vbrf}
 C {lab_pin.sym} 1980 300 0 0 {name=l46 lab=pm}
 C {lab_pin.sym} 2020 270 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 2020 300 0 0 {name=l48 lab=vdd}
-T {MP6: 10 uA into the RF replica; works down to Vsd = 0.15 V (vbrf up to 1.25 V at vdd = 1.4 V)} 2040 240 0 0 0.2 0.2 {}
+T {MP6: 10 uA into the RF replica; works down to Vsd = 0.15 V (vbrf up to 1.25 V at vdd = 1.4 V; 1.21 V at most, ss_hot)} 2040 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MN5 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -133,12 +133,27 @@ C {lab_pin.sym} 20 570 0 0 {name=l49 lab=vbrf}
 C {lab_pin.sym} -20 600 0 0 {name=l50 lab=vbrf}
 C {lab_pin.sym} 20 630 0 0 {name=l51 lab=yrf}
 C {lab_pin.sym} 20 600 0 0 {name=l52 lab=vss}
-T {MN5: RF device replica W=1 L=0.15 at 10 uA = 10 uA/um, the on-phase density: vbrf = V(tail drain) + its Vgs (body at vss, as the pairs)} 40 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 600 0 0 {name=R1 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 570 0 0 {name=l53 lab=yrf}
-C {lab_pin.sym} 400 630 0 0 {name=l54 lab=vss}
-C {lab_pin.sym} 380 600 0 0 {name=l55 lab=vss}
-T {R1: tail drain level of the replica: 10 uA x R1 = about 0.3 V, so the RF tail keeps Vds >= 0.3 V in its on phase} 440 540 0 0 0.2 0.2 {}
+T {MN5: RF device replica W=1 L=0.15 at 10 uA = 10 uA/um, the on-phase density: vbrf = yrf (the tail drain level from MN11, MN12) + its Vgs (body at vss, as the pairs)} 40 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MN11 L=0.5 W=1.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 570 0 0 {name=l53 lab=yrf}
+C {lab_pin.sym} 380 600 0 0 {name=l54 lab=vbtail}
+C {lab_pin.sym} 420 630 0 0 {name=l55 lab=vss}
+C {lab_pin.sym} 420 600 0 0 {name=l135 lab=vss}
+T {MN11: RF tail replica W=1.5 L=0.5 on vbtail (the tail's gate, L and 10 uA/um; 12.7-13.9 uA at its Vds of 0.26-0.34 V): sinks the replica's 10 uA and MN12's rest; yrf is its drain, so it stands where the RF tail stands, 0.11-0.14 V above its Vdsat (bias leaf operating points, seven corners and crossings, schematic)} 440 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=MN12 L=0.5 W=16 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 570 0 0 {name=l136 lab=vdd}
+C {lab_pin.sym} 2380 600 0 0 {name=l137 lab=vbtail2}
+C {lab_pin.sym} 2420 630 0 0 {name=l138 lab=yrf}
+C {lab_pin.sym} 2420 600 0 0 {name=l139 lab=vss}
+T {MN12: follower W=16 L=0.5 (2 x 8 um) from vbtail2 (the tail's on-phase diode), 3.1-3.8 uA (weak inversion): yrf = vbtail2 less its Vgs tracks the tail's overdrive over process and temperature and not the resistors: 0.26-0.34 V, the tail's Vdsat + 0.11-0.13 V; W=16 sets that margin (W=12 gives about 10 mV less); gm 70-90 uS (bias leaf operating points, schematic)} 2440 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=R2 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 570 0 0 {name=l56 lab=vdd}
 C {lab_pin.sym} 800 630 0 0 {name=l57 lab=cm1}
