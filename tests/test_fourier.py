@@ -196,14 +196,18 @@ def test_db():
 
 # ------------------------------------------------------------------ numerical floor
 
+def _floor_of(t, name):
+    """IM3 of a linear two-tone record (no products) on the grid t, values as wrdata writes them."""
+    floor = im3_dbc(t, as_written(two_tone(t, 0.1, 0.1, 0.0, 0.0)), F1, F2, W0, W1)
+    print(f"{name} = {floor:.1f}")
+    return floor
+
+
 def test_floor_linear_two_tone_transient_grid():
     """A linear two-tone record (no products) on a transient-like grid of 1 ns largest step,
     values rounded as wrdata writes them: the measured IM3 is the floor, <= -80 dBc."""
     t = ngspice_like_grid(3.2e-6, 1e-9, seed=11)
-    y = as_written(two_tone(t, 0.1, 0.1, 0.0, 0.0))
-    floor = im3_dbc(t, y, F1, F2, W0, W1)
-    print(f"floor_random_1ns_dbc = {floor:.1f}")
-    assert floor <= -80.0
+    assert _floor_of(t, "floor_random_1ns_dbc") <= -80.0
 
 
 def test_floor_step_locked_to_envelope():
@@ -216,21 +220,14 @@ def test_floor_step_locked_to_envelope():
     while ts[-1] < 3.2e-6:
         e = abs(math.cos(math.pi * 1e6 * ts[-1]))
         ts.append(ts[-1] + h_max * (1 - 0.75 * e))
-    t = np.array(ts)
-    y = as_written(two_tone(t, 0.1, 0.1, 0.0, 0.0))
-    floor = im3_dbc(t, y, F1, F2, W0, W1)
-    print(f"floor_envelope_locked_1ns_dbc = {floor:.1f}")
-    assert floor <= -80.0
+    assert _floor_of(np.array(ts), "floor_envelope_locked_1ns_dbc") <= -80.0
 
 
 def test_floor_of_the_code_itself():
     """The code's own floor: fine random grid (largest step 0.05 ns), values as wrdata
     writes them."""
     t = ngspice_like_grid(3.2e-6, 0.05e-9, seed=3)
-    y = as_written(two_tone(t, 0.1, 0.1, 0.0, 0.0))
-    floor = im3_dbc(t, y, F1, F2, W0, W1)
-    print(f"floor_code_dbc = {floor:.1f}")
-    assert floor <= -140.0
+    assert _floor_of(t, "floor_code_dbc") <= -140.0
 
 
 # ------------------------------------------------------------------ load_wrdata

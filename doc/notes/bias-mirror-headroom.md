@@ -36,3 +36,5 @@
   bias leaf at the five corners (ngspice, kit models, decks not kept); then
   `signoff sim signoff/orpwell.toml chain --corner C -j 1` at the five corners, psrr and
   startup at ss_cold and ss_hot, trim at tt, ss_hot and ss_cold (schematic).
+- Later: the res_high_po level under the vbrf replica was replaced by a tail replica and a
+  follower (bias vbrf tail level).

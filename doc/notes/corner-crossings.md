@@ -12,19 +12,19 @@ on the schematic netlists, trim without mismatch samples:
 
 | crossing | conv gain dB | tail margin mV | PM deg | IF pole MHz | settle us | psrr dB | IM3 trim / held dBc | cancel dB |
 |---|---|---|---|---|---|---|---|---|
-| ff_hot, 1.4 V | 32.4 | 55 | 85.3 | 621 | 3.4 | -23.0 | -66.8 / -51.5 | 17.0 |
-| ss_cold, 1.6 V | 40.9 | 152 | 77.6 | 416 | 4.5 | -27.7 | -59.3 / -55.2 | 10.8 |
-| ss_lowrc | 37.7 | **5.9** | 80.3 | 345 | 4.0 | -25.1 | -65.2 / -57.8 | 16.8 |
-| ff_highrc | 35.5 | 211 | 83.7 | 734 | 4.0 | -27.1 | -56.2 / -56.6 | **7.1** |
+| ff_hot, 1.4 V | 32.1 | 87 | 84.9 | 648 | 3.1 | -22.8 | -66.8 / -51.5 | 17.0 |
+| ss_cold, 1.6 V | 41.0 | 111 | 77.7 | 403 | 4.2 | -27.7 | -59.3 / -55.2 | 10.8 |
+| ss_lowrc | 37.4 | 85 | 79.2 | 375 | 3.6 | -25.0 | -65.2 / -57.8 | 16.8 |
+| ff_highrc | 36.3 | 126 | 84.0 | 662 | 3.8 | -27.1 | -56.2 / -56.6 | **7.1** |
 
-Every row holds at each crossing. Two figures are thin:
+Every row holds at each crossing. History and what is thin:
 
-- ss_lowrc, RF tail margin 5.9 mV against the 50 mV budget (design review R8): the tail is
-  at the edge of triode. Cause: the bias leaf sets the RF gate level with a replica of the
-  RF device standing on a res_high_po level that stands for the tail's Vds; with low
-  resistors that level, vbrf and so the pair source node all drop, while the tail's Vdsat
-  at ss, 85 C is the highest. Not fixed: the replica's level should come from a device
-  (a tail replica) rather than a resistor. Listed on the open items.
+- First run (before the bias leaf's RF replica changed): ss_lowrc gave an RF tail margin of
+  5.9 mV against the 50 mV budget (design review R8), the tail at the edge of triode. Cause:
+  the replica of the RF device that sets vbrf stood on a res_high_po level standing for the
+  tail's Vds; with low resistors that level, vbrf and the pair source node all dropped,
+  while the tail's Vdsat at ss, 85 C is the highest. Fix: the level now comes from a tail
+  replica and a follower (bias vbrf tail level); the table above is the rerun after it.
 - ff_highrc, cancellation 7.1 dB against the 6 dB row, at the nominal draw (no mismatch):
-  the mismatch samples that CI runs at the locked corners would likely take it under 6 dB
-  at this crossing. Listed on the open items.
+  mismatch samples, which CI runs only at the locked corners, would likely take it under
+  6 dB at this crossing. Listed on the open items.

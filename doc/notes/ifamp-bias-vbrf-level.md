@@ -10,3 +10,6 @@
   The core's gate network and headroom must be checked against this level.
 - Run that showed it: bias operating point in the trim circuit at tt (schematic) and
   single nfet diodes at 10 uA/um (ngspice, deck not kept).
+- Later: the res_high_po level under the replica dropped with the resistor corner (tail
+  margin 5.9 mV at ss with low passives) and was replaced by a tail replica and a follower
+  (bias vbrf tail level).
