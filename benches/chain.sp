@@ -30,7 +30,7 @@ iref vdd iref 10u
 * RF: -40 dBm available into 100 ohm differential: matched amplitude 4.472 mV peak
 * differential, source EMF 8.944 mV peak differential (amp = 4.472 mV per side).
 xrf rf_p rf_n rfg_p rfg_n rfenv amp=4.472m freq=2.48g acmag=1
-xlo lo_p lo_n loenv run=1
+xlo lo_p lo_n loenv
 xld if_out ifload
 xtr t0 t1 t2 t3 vdd trimenv code=15
 * 0 V series sources between the core's IF nodes and the IF amplifier's inputs: the .ac

@@ -20,12 +20,11 @@ rln lgn1 rfg_n {rl}
 .ends rfenv
 
 * LO: a differential trapezoid at flo, 50 ps 10-90 edges (62.5 ps 0-100), 0.6 V peak to
-* peak on each side about 0 V, 50 ohm per side. run scales the swing (1: the
-* specification's LO); to stop the LO use lostop below.
-.subckt loenv lo_p lo_n flo=2.44g run=1
+* peak on each side about 0 V, 50 ohm per side. To stop the LO use lostop below.
+.subckt loenv lo_p lo_n flo=2.44g
 .param tp={1/flo} tr=62.5p
-vlp lp 0 pulse({-0.3*run} {0.3*run} 0 {tr} {tr} {tp/2-tr} {tp})
-vln ln 0 pulse({0.3*run} {-0.3*run} 0 {tr} {tr} {tp/2-tr} {tp})
+vlp lp 0 pulse(-0.3 0.3 0 {tr} {tr} {tp/2-tr} {tp})
+vln ln 0 pulse(0.3 -0.3 0 {tr} {tr} {tp/2-tr} {tp})
 rlp lp lo_p 50
 rln ln lo_n 50
 .ends loenv
