@@ -1,15 +1,19 @@
 # Orpwell receive mixer: build and check.
 #   make netlists   xschem schematics -> build/netlist/*.spice
 #   make chain      the main job: the whole macro at the typical corner, results table
+#   make layout     Magic Tcl scripts -> build/layout/*.gds (ifamp, idac)
 #   make test       the project's own tests (measurement code), then sign-off
 SHELL := /bin/bash
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := lobuf rfcore cmfb bias ifamp idac
+LEAVES := lobuf rfcore cmfb bias ifamp idac iftest
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := ifamp idac
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists chain test unit signoff clean
-all: netlists
+.PHONY: all netlists layout chain test unit signoff clean
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -19,6 +23,15 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	  -o $(CURDIR)/build/netlist -N $*.spice $<
 	@test -s $@ && grep -q '^\*\*\.subckt $* ' $@ || { echo "no netlist of $* in $@"; rm -f $@; exit 1; }
+
+# layout/CELL.tcl runs in build/layout and writes CELL.gds there.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > $*.magic.log 2>&1 \
+	  || { tail -20 $*.magic.log; exit 1; }
+	@test -s $@ || { echo "no layout of $* in $@"; tail -20 build/layout/$*.magic.log; exit 1; }
 
 chain: netlists
 	signoff sim signoff/orpwell.toml chain --corner tt

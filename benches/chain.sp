@@ -38,8 +38,9 @@ xtr t0 t1 t2 t3 vdd trimenv code=15
 vip amp_p if_p dc 0 ac 0.5
 vin amp_n if_n dc 0 ac 0.5 180
 * The whole macro, LO running: both tail gates (tail_a, tail_b) on vbtail.
-xm rfg_p rfg_n lo_p lo_n if_out iref t0 t1 t2 t3 vdd 0 vbt vbt vbt vbt2 if_p if_n amp_p amp_n
-+ vcmfb vcmfb orpwell_body
+xto ift_p ift_n test_en testoff
+xm rfg_p rfg_n lo_p lo_n if_out iref t0 t1 t2 t3 ift_p ift_n test_en vdd 0
++ vbt vbt vbt vbt2 if_p if_n amp_p amp_n vcmfb vcmfb orpwell_body
 
 .save v(vdd) v(if_p) v(if_n) v(rf_p) v(rf_n) v(xm.xcore.sa) v(xm.xcore.sb) i(vdd) v(xm.cm) v(if_out)
 .save v(amp_p) v(amp_n) v(rfg_p) v(rfg_n) v(vcmfb) v(xm.vcmref) v(xm.vbload) v(xm.vbrf)

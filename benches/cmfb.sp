@@ -23,16 +23,16 @@ Orpwell cmfb: loop gain of the core's common-mode feedback, LO frozen in each ph
 vdd vdd 0 {vdd}
 
 * ---- loop copies, phase A (pair A on) and phase B (pair B on) ----
-xea rfg_pa rfg_na lo_pa lo_na out_a iref_a ta0 ta1 ta2 ta3 vdd macroenv code=15
-xla rfg_pa rfg_na lo_pa lo_na out_a iref_a ta0 ta1 ta2 ta3 vdd 0 vbt2_a 0 vbt_a vbt2_a
+xea rfg_pa rfg_na lo_pa lo_na out_a iref_a ta0 ta1 ta2 ta3 tip_a tin_a ten_a vdd macroenv code=15
+xla rfg_pa rfg_na lo_pa lo_na out_a iref_a ta0 ta1 ta2 ta3 tip_a tin_a ten_a vdd 0 vbt2_a 0 vbt_a vbt2_a
 + ifp_a ifn_a ifp_a ifn_a cmo_a cml_a orpwell_body
 vinja cml_a cmo_a dc 0 ac 1
 iinja 0 cmo_a dc 0 ac 0
 iifpa 0 ifp_a dc 0 ac 0
 iifna 0 ifn_a dc 0 ac 0
 
-xeb rfg_pb rfg_nb lo_pb lo_nb out_b iref_b tb0 tb1 tb2 tb3 vdd macroenv code=15
-xlb rfg_pb rfg_nb lo_pb lo_nb out_b iref_b tb0 tb1 tb2 tb3 vdd 0 0 vbt2_b vbt_b vbt2_b
+xeb rfg_pb rfg_nb lo_pb lo_nb out_b iref_b tb0 tb1 tb2 tb3 tip_b tin_b ten_b vdd macroenv code=15
+xlb rfg_pb rfg_nb lo_pb lo_nb out_b iref_b tb0 tb1 tb2 tb3 tip_b tin_b ten_b vdd 0 0 vbt2_b vbt_b vbt2_b
 + ifp_b ifn_b ifp_b ifn_b cmo_b cml_b orpwell_body
 vinjb cml_b cmo_b dc 0 ac 1
 iinjb 0 cmo_b dc 0 ac 0
@@ -41,15 +41,15 @@ iifnb 0 ifn_b dc 0 ac 0
 
 * ---- common-mode impedance copies: the load gates held (DC equal to the loop copy's, no AC)
 * by a controlled source, the error amplifier's own output left unloaded ----
-xeza rfg_pza rfg_nza lo_pza lo_nza out_za iref_za tza0 tza1 tza2 tza3 vdd macroenv code=15
-xza rfg_pza rfg_nza lo_pza lo_nza out_za iref_za tza0 tza1 tza2 tza3 vdd 0 vbt2_za 0 vbt_za vbt2_za
+xeza rfg_pza rfg_nza lo_pza lo_nza out_za iref_za tza0 tza1 tza2 tza3 tip_za tin_za ten_za vdd macroenv code=15
+xza rfg_pza rfg_nza lo_pza lo_nza out_za iref_za tza0 tza1 tza2 tza3 tip_za tin_za ten_za vdd 0 vbt2_za 0 vbt_za vbt2_za
 + ifp_za ifn_za ifp_za ifn_za cmo_za cml_za orpwell_body
 ecza cml_za 0 cml_a 0 1
 icpza 0 ifp_za dc 0 ac 0
 icnza 0 ifn_za dc 0 ac 0
 
-xezb rfg_pzb rfg_nzb lo_pzb lo_nzb out_zb iref_zb tzb0 tzb1 tzb2 tzb3 vdd macroenv code=15
-xzb rfg_pzb rfg_nzb lo_pzb lo_nzb out_zb iref_zb tzb0 tzb1 tzb2 tzb3 vdd 0 0 vbt2_zb vbt_zb vbt2_zb
+xezb rfg_pzb rfg_nzb lo_pzb lo_nzb out_zb iref_zb tzb0 tzb1 tzb2 tzb3 tip_zb tin_zb ten_zb vdd macroenv code=15
+xzb rfg_pzb rfg_nzb lo_pzb lo_nzb out_zb iref_zb tzb0 tzb1 tzb2 tzb3 tip_zb tin_zb ten_zb vdd 0 0 vbt2_zb vbt_zb vbt2_zb
 + ifp_zb ifn_zb ifp_zb ifn_zb cmo_zb cml_zb orpwell_body
 eczb cml_zb 0 cml_b 0 1
 icpzb 0 ifp_zb dc 0 ac 0

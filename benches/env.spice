@@ -57,15 +57,23 @@ eb2 b2 0 vdd 0 {floor(code/4)-2*floor(code/8)}
 eb3 b3 0 vdd 0 {floor(code/8)-2*floor(code/16)}
 .ends trimenv
 
+* IF test pins in operation: ift_p and ift_n tied to vss, test_en low through 1 kohm.
+.subckt testoff ift_p ift_n test_en
+vtp ift_p 0 0
+vtn ift_n 0 0
+rte test_en 0 1k
+.ends testoff
+
 * Everything that the macro's pins see at once: iref (10 uA from vdd into the pin), the RF
-* source and gate inductors, the LO, the trim pins and the IF load. A bench instantiates
+* source and gate inductors, the LO, the trim pins, the IF test pins (off) and the IF load. A bench instantiates
 * this beside the macro (orpwell, orpwell_pha or orpwell_phb) on the same nets. The LO is
 * stopped here: the benches that use it run with the LO stopped or frozen.
-.subckt macroenv rfg_p rfg_n lo_p lo_n if_out iref t0 t1 t2 t3 vdd
+.subckt macroenv rfg_p rfg_n lo_p lo_n if_out iref t0 t1 t2 t3 ift_p ift_n test_en vdd
 + code=0 amp=0 acmag=0 freq=2.48g
 iref vdd iref 10u
 xrf rf_p rf_n rfg_p rfg_n rfenv amp={amp} acmag={acmag} freq={freq}
 xlo lo_p lo_n lostop
 xtr t0 t1 t2 t3 vdd trimenv code={code}
+xto ift_p ift_n test_en testoff
 xld if_out ifload
 .ends macroenv

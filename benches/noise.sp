@@ -16,8 +16,9 @@ Orpwell noise: DSB noise figure, an estimate from .noise with the LO frozen in e
 *    mean of the two phases' magnitudes. Both phases must show a gain (design review R1).
 *  - The 100 ohm source's noise at both sidebands (DSB) reaches the output as
 *    2 G^2 k T R_s in terms of the matched amplitude (whose noise PSD is k T R_s).
-*  - F = (mean output noise power) / (2 G^2 k T R_s). The output noise includes the
-*    source's own noise at the IF, which the 10 pF DC blocks make negligible.
+*  - F = (N_out + 2 G^2 k T R_s) / (2 G^2 k T R_s), N_out the mean output noise power,
+*    computed by noise_post.py (measure.noise). N_out holds the source's own noise at the
+*    IF only, which the 10 pF DC blocks make negligible.
 * Trim code 15. The .noise run uses ngspice's default sparse solver (KLU breaks .noise).
 .include ../spice/orpwell.spice
 .include env.spice
@@ -28,10 +29,10 @@ btk tk 0 v=temper+273.15
 rtk tk 0 1k
 
 * Phase A and B with the bench's RF source: output noise, and the gate network's gain.
-xea rfg_pa rfg_na lo_pa lo_na out_a iref_a ta0 ta1 ta2 ta3 vdd macroenv code=15 acmag=1
-xa rfg_pa rfg_na lo_pa lo_na out_a iref_a ta0 ta1 ta2 ta3 vdd 0 orpwell_pha
-xeb rfg_pb rfg_nb lo_pb lo_nb out_b iref_b tb0 tb1 tb2 tb3 vdd macroenv code=15 acmag=1
-xb rfg_pb rfg_nb lo_pb lo_nb out_b iref_b tb0 tb1 tb2 tb3 vdd 0 orpwell_phb
+xea rfg_pa rfg_na lo_pa lo_na out_a iref_a ta0 ta1 ta2 ta3 tip_a tin_a ten_a vdd macroenv code=15 acmag=1
+xa rfg_pa rfg_na lo_pa lo_na out_a iref_a ta0 ta1 ta2 ta3 tip_a tin_a ten_a vdd 0 orpwell_pha
+xeb rfg_pb rfg_nb lo_pb lo_nb out_b iref_b tb0 tb1 tb2 tb3 tip_b tin_b ten_b vdd macroenv code=15 acmag=1
+xb rfg_pb rfg_nb lo_pb lo_nb out_b iref_b tb0 tb1 tb2 tb3 tip_b tin_b ten_b vdd 0 orpwell_phb
 
 * Phase A and B driven on the gates (A_frozen), the RF source's side left open.
 .subckt gatedrive g_p g_n
@@ -41,11 +42,11 @@ cgp dp g_p 1u
 cgn dn g_n 1u
 .ends gatedrive
 xga gpa gna gatedrive
-xeag rxpa rxna lo_pag lo_nag out_ag iref_ag tag0 tag1 tag2 tag3 vdd macroenv code=15
-xag gpa gna lo_pag lo_nag out_ag iref_ag tag0 tag1 tag2 tag3 vdd 0 orpwell_pha
+xeag rxpa rxna lo_pag lo_nag out_ag iref_ag tag0 tag1 tag2 tag3 tip_ag tin_ag ten_ag vdd macroenv code=15
+xag gpa gna lo_pag lo_nag out_ag iref_ag tag0 tag1 tag2 tag3 tip_ag tin_ag ten_ag vdd 0 orpwell_pha
 xgb gpb gnb gatedrive
-xebg rxpb rxnb lo_pbg lo_nbg out_bg iref_bg tbg0 tbg1 tbg2 tbg3 vdd macroenv code=15
-xbg gpb gnb lo_pbg lo_nbg out_bg iref_bg tbg0 tbg1 tbg2 tbg3 vdd 0 orpwell_phb
+xebg rxpb rxnb lo_pbg lo_nbg out_bg iref_bg tbg0 tbg1 tbg2 tbg3 tip_bg tin_bg ten_bg vdd macroenv code=15
+xbg gpb gnb lo_pbg lo_nbg out_bg iref_bg tbg0 tbg1 tbg2 tbg3 tip_bg tin_bg ten_bg vdd 0 orpwell_phb
 rxpa rxpa 0 1g
 rxna rxna 0 1g
 rxpb rxpb 0 1g
@@ -59,10 +60,12 @@ set t_kelvin = "$&v(tk)"
 let cmerr = abs(v(xa.xm.cm) - v(xa.xm.vcmref))
 if (cmerr > 0.05) | (v(out_a) < 0.45) | (v(out_a) > 1.05)
   echo "ERROR: noise copy a has no valid operating point"
+  quit 1
 end
 let cmerr = abs(v(xb.xm.cm) - v(xb.xm.vcmref))
 if (cmerr > 0.05) | (v(out_b) < 0.45) | (v(out_b) > 1.05)
   echo "ERROR: noise copy b has no valid operating point"
+  quit 1
 end
 * Design review R1: the two frozen phases must differ (tail currents, uA).
 let tail_a_pha_ua = @m.xa.xm.xcore.xmta.msky130_fd_pr__nfet_01v8[id] * 1e6
@@ -73,6 +76,7 @@ print tail_a_pha_ua tail_b_pha_ua tail_a_phb_ua tail_b_phb_ua
 * No figure unless the phases differ: each on tail above 10 x the off tail.
 if (tail_a_pha_ua < 10 * abs(tail_b_pha_ua) + 1) | (tail_b_phb_ua < 10 * abs(tail_a_phb_ua) + 1)
   echo "ERROR: the two frozen phases do not differ (tail currents above); no figures"
+  quit 1
 end
 * Gate network: differential gain from the matched amplitude (half the EMF, 0.5 V for an
 * EMF of 1 V) to the gates, at the LO frequency. Values pass between analyses as variables.
@@ -87,6 +91,7 @@ let a_frozen_phb = mag(v(out_bg))
 print a_frozen_pha a_frozen_phb
 if (a_frozen_pha < 1e-3) | (a_frozen_phb < 1e-3)
   echo "ERROR: a frozen phase shows no gain from the gates to the IF output (design review R1)"
+  quit 1
 end
 let conv_gain_est = (2 / pi) * $h_gate * (a_frozen_pha + a_frozen_phb) / 2
 set conv_gain_est = "$&conv_gain_est"
@@ -102,10 +107,10 @@ let out_noise_phb = onoise_spectrum
 let out_nv_pha = $out_noise_pha * 1e9
 let out_nv_phb = out_noise_phb * 1e9
 print out_nv_pha out_nv_phb
-let n_out = ($out_noise_pha^2 + out_noise_phb^2) / 2
-* Source noise at both sidebands, in matched-amplitude terms: 2 G^2 k T R_s, R_s = 100 ohm.
-let n_src = 2 * $conv_gain_est^2 * boltz * $t_kelvin * 100
-let nf_dsb_db = 10 * log10(n_out / n_src)
-print nf_dsb_db
+* F from the densities, the gain and k T: noise_post.py (measure.noise)
+echo "out_noise_pha = $out_noise_pha" > noise_values.txt
+echo "out_noise_phb = $&out_noise_phb" >> noise_values.txt
+echo "conv_gain = $conv_gain_est" >> noise_values.txt
+echo "t_kelvin = $t_kelvin" >> noise_values.txt
 .endc
 .end

@@ -1,25 +1,55 @@
 Orpwell startup: supply ramp 0 to vdd in 1 us, LO stopped, every node from 0 V
-* Start-up row: from a 1 us supply ramp with every node at 0 V, the time until the IF
-* common mode (the core's cm node) and the IF output are within 10 mV of their final
-* values, at most 10 us. Measured from the start of the ramp (t = 0) by startup_post.py
-* (measure.settle), over a 40 us record whose last 10 us must show both nodes settled.
-* LO stopped: both LO sides static at 0 V through their 50 ohm (the state of a stopped
-* LO on silicon); no RF tone; trim code 0.
+* ------------------------------------------------------------------
+* startup.sp  start-up from a supply ramp, against the operating point
+* ------------------------------------------------------------------
+* The IF common mode (cm) and if_out must settle within 10 mV (startup_post.py). The
+* settled state must also be the operating point: a circuit that starts into a wrong state
+* settles too, so every bias level and self-biased node at the end of the record is
+* compared with the .op of the same circuit, and the deck fails on a difference.
 .include ../spice/orpwell.spice
 .include env.spice
 
-vdd vdd 0 pwl(0 0 1u {vdd})
-xenv rfg_p rfg_n lo_p lo_n if_out iref t0 t1 t2 t3 vdd macroenv code=0
-xdut rfg_p rfg_n lo_p lo_n if_out iref t0 t1 t2 t3 vdd 0 orpwell
+* DC value for the .op, the ramp for the transient
+vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+xenv rfg_p rfg_n lo_p lo_n if_out iref t0 t1 t2 t3 tip_out tin_out ten_out vdd macroenv code=0
+xdut rfg_p rfg_n lo_p lo_n if_out iref t0 t1 t2 t3 tip_out tin_out ten_out vdd 0 orpwell
 
 .save v(if_out) v(xdut.xm.cm) v(vdd)
+.save v(xdut.vbtail) v(xdut.vbtail2) v(xdut.xm.vbrf) v(xdut.xm.vcmref) v(xdut.xm.vbload)
+.save v(xdut.xm.vbn) v(xdut.xm.vbcas) v(xdut.xm.vbmain) v(xdut.xm.vbaux) v(xdut.xm.vbp_dac)
+.save v(xdut.vcmfb) v(xdut.xm.lo_a) v(xdut.xm.lo_b) v(xdut.xm.xlobufa.g1) v(xdut.xm.xlobufb.g1)
+.save v(xdut.xm.xcore.sa) v(xdut.xm.xcore.sb)
+
 .control
 set wr_singlescale
 set wr_vecnames
+
+* ---- operating point at the full supply ----
+op
+set nodes = ( if_out xdut.xm.cm xdut.vbtail xdut.vbtail2 xdut.xm.vbrf xdut.xm.vcmref xdut.xm.vbload xdut.xm.vbn xdut.xm.vbcas xdut.xm.vbmain xdut.xm.vbaux xdut.xm.vbp_dac xdut.vcmfb xdut.xm.lo_a xdut.xm.lo_b xdut.xm.xlobufa.g1 xdut.xm.xlobufb.g1 xdut.xm.xcore.sa xdut.xm.xcore.sb )
+let vop = vector(19)
+let k = 0
+foreach n $nodes
+  let vop[k] = v($n)
+  let k = k + 1
+end
+let cm_op_v = v(xdut.xm.cm)
+print cm_op_v
+
+* ---- ramp from every node at 0 V ----
 tran 5n 40u 0 20n uic
-meas tran vdd_end find v(vdd) at=40u
-meas tran cm_end find v(xdut.xm.cm) at=40u
-meas tran out_end find v(if_out) at=40u
+let vend = vector(19)
+let k = 0
+foreach n $nodes
+  let vend[k] = v($n)[length(time) - 1]
+  let k = k + 1
+end
+let op_diff_mv = 1000 * vecmax(abs(vend - op1.vop))
+print op_diff_mv
 wrdata startup.txt v(xdut.xm.cm) v(if_out)
+if op_diff_mv > 10
+  echo "ERROR: the settled state differs from the operating point by more than 10 mV"
+  quit 1
+end
 .endc
 .end

@@ -1,42 +1,11 @@
 #!/usr/bin/env python3
-"""Orpwell trim bench (the architecture, Benches: trim): production trim of the IF amplifier.
-
-signoff runs this once per corner and mismatch sample from the project's root, with
-SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST (the cells bias, ifamp, idac), SIGNOFF_CORNER,
-SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_SEED set. One ngspice process runs:
-  1. each code 0..15 at the trim condition (25 C, 1.5 V): an operating point, an .ac at
-     10 MHz that scales the input so that each output tone is 100 mV peak, and a two-tone
-     transient (9.5 and 10.5 MHz);
-  2. a call back into this script (--pick) that measures IM3 of the 16 records with
-     measure.fourier and writes the lowest-IM3 code for ngspice to load;
-  3. the kept code at the corner's supply and temperature (the held run): operating point
-     with the aux devices' and DAC units' Vsd - Vdsat, .ac scaling, transient;
-  4. the kept code again at 25 C and 1.5 V, operating point only: its node voltages must
-     equal those of step 1 for that code, which shows that the held run saw the same
-     mismatch draw as the search.
-17 transients a run. Figures (name = number):
-  im3_trim_dbc, im3_held_dbc, cancel_db (code-0 IM3 minus trimmed IM3), trim_code,
-  im3_code0_dbc, aux_margin_mv (lowest Vsd - Vdsat of the aux pair and the DAC units on,
-  at the held condition), the temperature and supply of each phase as simulated, the IF
-  gain at 10 MHz at the kept code (trim condition), and the CPU time.
-Any ngspice error, a failed operating point, a missing or garbled record fails the run
-(non-zero exit).
-
-Time step (the architecture: set from a measured numerical floor <= -80 dBc): `python3
-benches/trim.py --floor` runs the same source, source resistors and transient settings into
-a linear stand-in of the amplifier (a resistive divider into the RC load, 100 mV tones at
-the output) and prints the IM3 of that record, which is the floor of the method.
-Recorded: `python3 benches/trim.py --floor` with a tt header (sky130 tt, 25 C, reltol=1e-4),
-T_MAX = 0.5 ns: floor_im3_dbc = -176.8 (limit of the method <= -80 dBc). The step was also
-checked on the circuit itself (schematic, tt, all 16 codes): T_MAX = 1, 0.5 and 0.2 ns give
-the same IM3 within 0.04 dB down to -68 dBc (trimmed code 10: -68.17, -68.16, -68.20 dBc),
-at 27, 44 and 92 s of CPU a run; 0.5 ns is kept for margin.
-Settling: T_SETTLE = 3.5 us instead of 1.5 us moves every code's IM3 by at most 0.12 dB
-(tt, schematic: code 0 -49.59 / -49.57 dBc, code 10 -66.13 / -66.04 dBc).
-"""
+# ------------------------------------------------------------------
+# trim.py  production trim of the whole macro, as a tester runs it
+# ------------------------------------------------------------------
 
 from __future__ import annotations
 
+import math
 import os
 import re
 import subprocess
@@ -47,20 +16,31 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import fourier  # noqa: E402  (the project's root goes on the path first)
+from measure import fourier  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "trim" / "trim.sp"
+
+# ---- test conditions ----
 F1, F2, F_AC = 9.5e6, 10.5e6, 10e6
-V_TONE = 0.1            # each output tone, V peak (the specification, Binding rows)
+V_TONE = 0.1            # each output tone, V peak
 TRIM_VDD, TRIM_TEMP = 1.5, 25.0
 NCODES = 16
-# Transient: the input AC coupling (Rb x Cc about 0.25 us) settles in T_SETTLE (6 time
-# constants), then a window of one common period of the tones (0.5 MHz). Time step: see the
-# module text (measured floor -176.8 dBc at T_MAX = 0.5 ns).
+
+# ---- transient ----
+# The input coupling of the IF amplifier (Rb Cc about 0.25 us) settles in T_SETTLE; the
+# window is one common period of the tones. T_MAX from the measured floor (design note:
+# trim bench timing).
 T_SETTLE = 1.5e-6
 T_WINDOW = 2.0e-6
 T_STEP = 0.5e-9
 T_MAX = 0.5e-9
+
+# ---- probes (instance xm is the die, xm.xm its body) ----
+BODY = "xm.xm"
+OP_NODES = ["v(vdd)", "v(out)", f"v({BODY}.auxs)", f"v({BODY}.xifamp.a1)",
+            f"v({BODY}.xifamp.a2)", f"v({BODY}.xifamp.tail)", f"v({BODY}.xifamp.d1)",
+            f"v({BODY}.vbaux)", f"v({BODY}.vbp_dac)", f"v({BODY}.vbmain)", f"v({BODY}.vbcas)",
+            f"v({BODY}.cm)", "v(xm.if_p)", "v(xm.if_n)", "i(vsup)"]
 
 # Lines of an ngspice log that void a run.
 BAD = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
@@ -78,18 +58,55 @@ def bits(code: int) -> list[int]:
     return [(code >> k) & 1 for k in range(4)]
 
 
+# ---------------------------------------------------------------------------------------
+# device lookup in the simulated cells
+# ---------------------------------------------------------------------------------------
+
+def devices(netlist: str, subckt: str) -> list[list[str]]:
+    """Instance lines (joined, lower case, split) of one subcircuit of a SPICE file."""
+    lines, out, inside = [], [], False
+    for raw in netlist.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for ln in lines:
+        words = ln.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == subckt
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith(("x", "m")):
+            out.append(words)
+    return out
+
+
+def find_device(netlist: str, subckt: str, model: str, drain: str, source: str) -> str:
+    """Name of the first MOS instance of MODEL with that drain and source (either order)."""
+    for words in devices(netlist, subckt):
+        if len(words) < 6:
+            continue
+        d, s = words[1], words[3]
+        if any(w.endswith(model) for w in words[5:6]) and {d, s} == {drain, source}:
+            return words[0]
+    raise BenchError(f"no {model} from {drain} to {source} in subcircuit {subckt}")
+
+
+def probe(path: str, inst: str, model: str) -> str:
+    return f"@m.{path}.{inst}.msky130_fd_pr__{model}[vdsat]"
+
+
+# ---------------------------------------------------------------------------------------
+# control section
+# ---------------------------------------------------------------------------------------
+
 def op_block(tag: str, extra: list[str] = ()) -> list[str]:
-    """Operating point, with the values that the script reads back after a marker."""
-    return ["op",
-            f"echo @op {tag}",
-            "print v(vdd) v(out) v(auxs) v(xifamp.a1) v(xifamp.a2) v(xifamp.tail) "
-            "v(xifamp.d1) v(vbaux) v(vbp_dac) v(vbmain) v(vbcas) i(vsup)",
-            *extra,
-            f"echo @end {tag}"]
+    return ["op", f"echo @op {tag}", "print " + " ".join(OP_NODES), *extra, f"echo @end {tag}"]
 
 
 def tran_block(tag: str, vsup: str, temp: str, folder: Path) -> list[str]:
-    """.ac at 10 MHz, input scaled for V_TONE at the output, then the two-tone transient."""
     t_stop = T_SETTLE + T_WINDOW
     return ["ac lin 1 10meg 10meg",
             "let gain = abs(v(out))",
@@ -100,24 +117,18 @@ def tran_block(tag: str, vsup: str, temp: str, folder: Path) -> list[str]:
             "reset",
             f"option temp={temp}",
             f"tran {T_STEP:.4g} {t_stop:.4g} 0 {T_MAX:.4g}",
-            f"wrdata {folder}/tran_{tag}.txt v(out)",
+            "let ifd = v(xm.if_p) - v(xm.if_n)",
+            f"wrdata {folder}/tran_{tag}.txt v(out) ifd",
             "destroy all",
             f"alterparam vsup={vsup}",
             "alterparam ain=0"]
 
 
-def margin_lines() -> list[str]:
-    """Vsd and Vdsat of the aux pair and of one unit of each DAC bit (held condition)."""
-    out = ["print v(auxs)-v(xifamp.a2) @m.xifamp.xma1.msky130_fd_pr__pfet_01v8[vdsat]",
-           "print v(auxs)-v(xifamp.a1) @m.xifamp.xma2.msky130_fd_pr__pfet_01v8[vdsat]"]
-    for k, unit in enumerate((1, 2, 4, 8)):
-        out.append(f"print v(vdd)-v(xidac.u{k}) "
-                   f"@m.xidac.xmu{unit}.msky130_fd_pr__pfet_01v8_lvt[vdsat]")
-    return out
+def control(folder: Path, held_vdd: float, held_temp: float, margins: list[str]) -> str:
+    c = [".control", "set wr_singlescale", "set wr_vecnames", "set filetype=ascii",
+         "option numdgt=12"]
 
-
-def control(folder: Path, held_vdd: float, held_temp: float) -> str:
-    c = [".control", "set wr_singlescale", "set wr_vecnames", "set filetype=ascii"]
+    # search: every code at the trim condition
     for code in range(NCODES):
         b = bits(code)
         c += [f"alterparam vsup={TRIM_VDD}", "alterparam ain=0"]
@@ -125,18 +136,22 @@ def control(folder: Path, held_vdd: float, held_temp: float) -> str:
         c += ["reset", f"option temp={TRIM_TEMP}"]
         c += op_block(f"c{code:02d}")
         c += tran_block(f"c{code:02d}", str(TRIM_VDD), str(TRIM_TEMP), folder)
-    # the search's choice, measured by this script with measure.fourier
+
+    # pick: the lowest IM3, measured by this script
     c += [f"shell {sys.executable} {Path(__file__).resolve()} --pick {folder}",
           f"load {folder}/pick.raw",
           "alterparam b0 = $&b0", "alterparam b1 = $&b1",
           "alterparam b2 = $&b2", "alterparam b3 = $&b3",
           f"alterparam vsup={held_vdd}", "alterparam ain=0",
           "reset", f"option temp={held_temp}", "echo @phase held"]
-    c += op_block("held", margin_lines())
+
+    # held: the kept code at the corner's supply and temperature
+    c += op_block("held", ["print " + m for m in margins])
     c += tran_block("held", str(held_vdd), str(held_temp), folder)
-    # the same code back at the trim condition: same draw if the node voltages repeat
-    c += [f"alterparam vsup={TRIM_VDD}", "alterparam ain=0", "reset", f"option temp={TRIM_TEMP}",
-          "echo @phase check"]
+
+    # same draw: the kept code again at the trim condition
+    c += [f"alterparam vsup={TRIM_VDD}", "alterparam ain=0", "reset",
+          f"option temp={TRIM_TEMP}", "echo @phase check"]
     c += op_block("check")
     c += [".endc"]
     return "\n".join(c)
@@ -144,11 +159,16 @@ def control(folder: Path, held_vdd: float, held_temp: float) -> str:
 
 def floor_control(folder: Path) -> str:
     t_stop = T_SETTLE + T_WINDOW
-    return "\n".join([".control", "set wr_singlescale", "set wr_vecnames",
-                      f"alterparam ain=1.0", "reset", f"option temp={TRIM_TEMP}",
+    return "\n".join([".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                      "alterparam ain=1.0", "reset", f"option temp={TRIM_TEMP}",
                       f"tran {T_STEP:.4g} {t_stop:.4g} 0 {T_MAX:.4g}",
-                      f"wrdata {folder}/tran_floor.txt v(out)", ".endc"])
+                      "let ifd = v(ift_p) - v(ift_n)",
+                      f"wrdata {folder}/tran_floor.txt v(out) ifd", ".endc"])
 
+
+# ---------------------------------------------------------------------------------------
+# running and reading
+# ---------------------------------------------------------------------------------------
 
 def run_ngspice(deck: Path, log: Path) -> str:
     with open(log, "w") as fh:
@@ -162,16 +182,20 @@ def run_ngspice(deck: Path, log: Path) -> str:
     return text
 
 
-def im3_of(folder: Path, tag: str) -> tuple[float, float]:
-    """IM3 (dBc) and the smaller output tone (V) of one record."""
+def record(folder: Path, tag: str) -> dict:
     rec = fourier.load_wrdata(folder / f"tran_{tag}.txt")
-    names = [n for n in rec if n != "time"]
-    if "time" not in rec or len(names) != 1:
-        raise BenchError(f"record {tag}: columns {list(rec)}, expected time and v(out)")
-    t, y = rec["time"], rec[names[0]]
+    if list(rec) != ["time", "v(out)", "ifd"]:
+        raise BenchError(f"record {tag}: columns {list(rec)}, expected time, v(out), ifd")
+    if rec["time"][-1] < (T_SETTLE + T_WINDOW) * (1 - 1e-9):
+        raise BenchError(f"record {tag} ends at {rec['time'][-1]:.4g} s, before the window's end")
+    return rec
+
+
+def im3_of(folder: Path, tag: str, column: str = "v(out)") -> tuple[float, float]:
+    """IM3 (dBc) and the smaller tone (V) of one column of one record."""
+    rec = record(folder, tag)
+    t, y = rec["time"], rec[column]
     t0, t1 = T_SETTLE, T_SETTLE + T_WINDOW
-    if t[-1] < t1 * (1 - 1e-9):
-        raise BenchError(f"record {tag} ends at {t[-1]:.4g} s, before {t1:.4g} s")
     im3 = fourier.im3_dbc(t, y, F1, F2, t0, t1)
     tone = min(fourier.tone(t, y, F1, t0, t1), fourier.tone(t, y, F2, t0, t1))
     return im3, tone
@@ -213,6 +237,14 @@ def temps(text: str) -> list[float]:
     return [float(x) for x in re.findall(r"Doing analysis at TEMP = ([-0-9.]+)", text)]
 
 
+def lg(x: float) -> float:
+    return 20 * math.log10(x)
+
+
+# ---------------------------------------------------------------------------------------
+# main
+# ---------------------------------------------------------------------------------------
+
 def main() -> int:
     if len(sys.argv) == 3 and sys.argv[1] == "--pick":
         pick(Path(sys.argv[2]))
@@ -227,22 +259,39 @@ def main() -> int:
         return 2
     folder.mkdir(parents=True, exist_ok=True)
     floor = len(sys.argv) == 2 and sys.argv[1] == "--floor"
-    deck_text = TEMPLATE.read_text().replace("@HEADER@", header).replace("@NETLIST@", netlist)
+    deck_text = (TEMPLATE.read_text().replace("@HEADER@", header)
+                 .replace("@NETLIST@", netlist).replace("@ROOT@", str(ROOT)))
+
+    try:
+        cells = Path(netlist).read_text()
+        # aux pair and one unit of each DAC bit, found by their terminals
+        aux = [find_device(cells, "ifamp", "pfet_01v8", "a2", "auxs"),
+               find_device(cells, "ifamp", "pfet_01v8", "a1", "auxs")]
+        units = [find_device(cells, "idac", "pfet_01v8_lvt", f"u{k}", "vdd") for k in range(4)]
+        margins = [f"v({BODY}.auxs)-v({BODY}.xifamp.a2) {probe(BODY + '.xifamp', aux[0], 'pfet_01v8')}",
+                   f"v({BODY}.auxs)-v({BODY}.xifamp.a1) {probe(BODY + '.xifamp', aux[1], 'pfet_01v8')}"]
+        margins += [f"v(vdd)-v({BODY}.xidac.u{k}) {probe(BODY + '.xidac', units[k], 'pfet_01v8_lvt')}"
+                    for k in range(4)]
+    except (BenchError, OSError) as exc:
+        print(f"trim: FAILED: {exc}", file=sys.stderr)
+        return 1
+
     if floor:
-        # linear stand-in: the amplifier replaced by a divider from the inputs into the load
-        deck_text = deck_text.replace("xifamp in_p", "* xifamp in_p")
-        deck_text = deck_text.replace("rload out vl 10k",
-                                      "rfl1 in_p out 20k\nrfl2 in_n vl 20k\nrload out vl 10k")
+        # linear stand-in for the die: a resistive divider from the test pins into the load
+        deck_text = deck_text.replace("\nxm rfg_p", "\n* xm rfg_p")
+        deck_text = deck_text.replace("xld out ifload",
+                                      "xld out ifload\nrfl1 ift_p out 20k\nrfl2 ift_n 0 20k")
         deck_text = deck_text.replace("@CONTROL@", floor_control(folder))
     else:
-        deck_text = deck_text.replace("@CONTROL@", control(folder, held_vdd, held_temp))
+        deck_text = deck_text.replace("@CONTROL@", control(folder, held_vdd, held_temp, margins))
     for old in folder.glob("tran_*.txt"):
         old.unlink()
     for old in ("pick.raw", "pick.txt"):
         (folder / old).unlink(missing_ok=True)
     deck = folder / ("trim_floor.sp" if floor else "trim.sp")
     deck.write_text(deck_text)
-    cpu0 = os.times()
+
+    cpu0, wall0 = os.times(), time.time()
     try:
         text = run_ngspice(deck, folder / (deck.stem + ".log"))
         if floor:
@@ -258,59 +307,77 @@ def main() -> int:
                 raise BenchError(f"no operating point printed for {tag}")
         for tag in tags + ["held"]:
             g = acs.get(tag, {}).get("gain")
-            if g is None or not 0.3 < g < 30:
-                raise BenchError(f"IF gain at 10 MHz for {tag} is {g}: not an amplifier")
+            if g is None or not 0.01 < g < 3:
+                raise BenchError(f"gain from the test pins to if_out at 10 MHz for {tag} is {g}")
+
+        # the search
         rows = []
         for code, tag in enumerate(tags):
             im3, tone = im3_of(folder, tag)
-            rows.append((code, im3, tone, acs[tag]["gain"], ops[tag]))
+            path_im3, if_tone = im3_of(folder, tag, "ifd")
+            rows.append((code, im3, tone, acs[tag]["gain"], ops[tag], path_im3, if_tone))
         best = min(rows, key=lambda r: r[1])
         picked = (folder / "pick.txt").read_text().split()
         if int(picked[0]) != best[0]:
             raise BenchError(f"ngspice held code {picked[0]}, the records give {best[0]}")
         im3_held, tone_held = im3_of(folder, "held")
+        path_held, _ = im3_of(folder, "held", "ifd")
         for tag, tone in [(r[0], r[2]) for r in rows] + [("held", tone_held)]:
             if abs(tone / V_TONE - 1) > 0.15:
                 raise BenchError(f"output tone of {tag} is {tone * 1e3:.1f} mV, not {V_TONE * 1e3:.0f} mV")
+
         # same mismatch draw: the kept code's operating point repeats at the trim condition
         first, again = ops[tags[best[0]]], ops["check"]
         diff = max(abs(first[k] - again[k]) for k in first if k.startswith("v("))
         if diff > 1e-6:
             raise BenchError(f"the kept code's operating point moved by {diff:.3g} V between the "
                              "search and the check: not the same mismatch draw")
-        # temperatures: one analysis line per op, ac, tran; the phases sit between markers
+
+        # one op, ac and tran per code; the held run between its markers
         held_text = text[text.index("@phase held"):text.index("@phase check")]
         t_held = temps(held_text)
         t_trim = temps(text[:text.index("@phase held")])
         if len(t_held) != 3 or len(t_trim) != 3 * NCODES:
             raise BenchError(f"{len(t_trim)} analyses in the search and {len(t_held)} in the held "
                              f"run, expected {3 * NCODES} and 3")
+
+        # aux pair and DAC headroom at the held condition
         held = ops["held"]
         kept = best[0]
-        margins = []
+        margins_v = []
         if kept:
-            margins += [held["v(auxs)-v(xifamp.a2)"] - abs(held["@m.xifamp.xma1.msky130_fd_pr__pfet_01v8[vdsat]"]),
-                        held["v(auxs)-v(xifamp.a1)"] - abs(held["@m.xifamp.xma2.msky130_fd_pr__pfet_01v8[vdsat]"])]
-            for k, unit in enumerate((1, 2, 4, 8)):
+            for j, name in enumerate(("a2", "a1")):
+                vsd = held[f"v({BODY}.auxs)-v({BODY}.xifamp.{name})"]
+                vdsat = held[probe(BODY + ".xifamp", aux[j], "pfet_01v8")]
+                margins_v.append(vsd - abs(vdsat))
+            for k in range(4):
                 if bits(kept)[k]:
-                    margins.append(held[f"v(vdd)-v(xidac.u{k})"] -
-                                   abs(held[f"@m.xidac.xmu{unit}.msky130_fd_pr__pfet_01v8_lvt[vdsat]"]))
+                    vsd = held[f"v(vdd)-v({BODY}.xidac.u{k})"]
+                    vdsat = held[probe(BODY + ".xidac", units[k], "pfet_01v8_lvt")]
+                    margins_v.append(vsd - abs(vdsat))
     except (BenchError, ValueError, KeyError, IndexError, OSError) as exc:
         print(f"trim: FAILED: {exc}", file=sys.stderr)
         return 1
-    print("# IM3 against code at the trim condition (25 C, 1.5 V), schematic:")
-    for code, im3, tone, gain, op in rows:
-        print(f"#   code {code:2d}: IM3 {im3:7.2f} dBc, gain(10 MHz) {20 * _log10(gain):5.2f} dB, "
-              f"aux source {op['v(auxs)']:.3f} V, out {op['v(out)']:.3f} V")
+
+    # ---- report ----
+    print("# IM3 against code at the trim condition (25 C, 1.5 V), through the test pins:")
+    for code, im3, tone, gain, op, path_im3, if_tone in rows:
+        print(f"#   code {code:2d}: IM3 {im3:7.2f} dBc, path {path_im3:7.2f} dBc, "
+              f"pins to out {lg(gain):6.2f} dB, IF tone {if_tone * 1e3:5.1f} mV, "
+              f"aux source {op[f'v({BODY}.auxs)']:.3f} V, out {op['v(out)']:.3f} V")
     print(f"im3_trim_dbc = {best[1]:.2f}")
     print(f"im3_held_dbc = {im3_held:.2f}")
     print(f"cancel_db = {rows[0][1] - best[1]:.2f}")
     print(f"trim_code = {kept}")
     print(f"im3_code0_dbc = {rows[0][1]:.2f}")
-    print(f"ifamp_gain_trim_db = {20 * _log10(best[3]):.2f}")
-    print(f"ifamp_gain_held_db = {20 * _log10(acs['held']['gain']):.2f}")
-    if margins:
-        print(f"aux_margin_mv = {min(margins) * 1e3:.1f}")
+    print(f"path_im3_dbc = {max([r[5] for r in rows] + [path_held]):.2f}")
+    print(f"path_im3_held_dbc = {path_held:.2f}")
+    print(f"test_cm_v = {(ops['c00'][f'v(xm.if_p)'] + ops['c00'][f'v(xm.if_n)']) / 2:.4f}")
+    print(f"test_cm_held_v = {(held['v(xm.if_p)'] + held['v(xm.if_n)']) / 2:.4f}")
+    print(f"pins_gain_trim_db = {lg(best[3]):.2f}")
+    print(f"pins_gain_held_db = {lg(acs['held']['gain']):.2f}")
+    if margins_v:
+        print(f"aux_margin_mv = {min(margins_v) * 1e3:.1f}")
     else:
         print("# aux_margin_mv: code 0 kept, the aux pair and the DAC carry no current")
     print(f"trim_temp_c = {min(t_trim):.1f}")
@@ -322,12 +389,8 @@ def main() -> int:
     print(f"held_supply_ua = {-held['i(vsup)'] * 1e6:.1f}")
     print(f"draw_check_mv = {diff * 1e3:.4f}")
     print(f"cpu_s = {(cpu1.children_user + cpu1.children_system) - (cpu0.children_user + cpu0.children_system):.1f}")
+    print(f"wall_s = {time.time() - wall0:.1f}")
     return 0
-
-
-def _log10(x: float) -> float:
-    import math
-    return math.log10(x)
 
 
 if __name__ == "__main__":
