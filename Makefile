@@ -2,7 +2,9 @@
 #   make netlists   xschem schematics -> build/netlist/*.spice
 #   make chain      the main job: the whole macro at the typical corner, results table
 #   make layout     Magic Tcl scripts -> build/layout/*.gds (ifamp, idac)
-#   make test       the project's own tests (measurement code), then sign-off
+#   make centroid   the drawn cells' matched groups, centroids held together
+#   make pngs       doc/layout_*.png from the drawn cells
+#   make test       the project's own tests, the centroid check, then sign-off
 SHELL := /bin/bash
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := lobuf rfcore cmfb bias ifamp idac iftest
@@ -12,7 +14,7 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := ifamp idac
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists layout chain test unit signoff clean
+.PHONY: all netlists layout centroid pngs chain trim-compare test unit signoff clean
 all: netlists layout
 
 netlists: $(NETLISTS)
@@ -29,21 +31,38 @@ layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > $*.magic.log 2>&1 \
 	  || { tail -20 $*.magic.log; exit 1; }
 	@test -s $@ || { echo "no layout of $* in $@"; tail -20 build/layout/$*.magic.log; exit 1; }
+
+centroid: layout
+	$(PYTHON) layout/centroid.py build/layout/ifamp.gds ifamp
+	$(PYTHON) layout/centroid.py build/layout/idac.gds idac
+
+pngs: layout
+	$(PYTHON) doc/plot_layouts.py
 
 chain: netlists
 	signoff sim signoff/orpwell.toml chain --corner tt
 	@echo; cat build/signoff/orpwell.sim.chain/spec/table.md
 
+# Outside CI (about 50 min on 4 cores): IM3 against code through the test path with the
+# LO stopped, beside the same with the LO running and an RF two-tone, at tt.
+trim-compare: netlists
+	signoff sim signoff/orpwell.toml trim --corner tt --samples 0 --out build/signoff/compare
+	JOBS=4 $(PYTHON) benches/trim_compare.py build/signoff/compare/spec/trim/tt
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+# One sign-off run for each configuration in signoff/.
+signoff: netlists layout
+	signoff run signoff/ifamp.toml
+	signoff run signoff/idac.toml
 	signoff run signoff/orpwell.toml
 
-test: netlists unit signoff
+test: netlists layout unit centroid signoff
 
 clean:
 	rm -rf build

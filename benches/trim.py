@@ -278,7 +278,8 @@ def main() -> int:
 
     if floor:
         # linear stand-in for the die: a resistive divider from the test pins into the load
-        deck_text = deck_text.replace("\nxm rfg_p", "\n* xm rfg_p")
+        for line in ("xm rfg_p", "xrf rf_p", "xlo lo_p"):
+            deck_text = deck_text.replace("\n" + line, "\n* " + line)
         deck_text = deck_text.replace("xld out ifload",
                                       "xld out ifload\nrfl1 ift_p out 20k\nrfl2 ift_n 0 20k")
         deck_text = deck_text.replace("@CONTROL@", floor_control(folder))
