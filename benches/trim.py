@@ -32,8 +32,8 @@ NCODES = 16
 # trim bench timing).
 T_SETTLE = 1.5e-6
 T_WINDOW = 2.0e-6
-T_STEP = 0.5e-9
-T_MAX = 0.5e-9
+T_STEP = 1.0e-9
+T_MAX = 1.0e-9
 
 # ---- probes (instance xm is the die, xm.xm its body) ----
 BODY = "xm.xm"
