@@ -21,6 +21,13 @@ Orpwell chain: the whole macro with the LO running, core gain (transient) and IF
 * device's Vdsat, taken as the BSIM4 vdsat of MTa at the operating point with both tails on
 * vbtail and the LO static); gate_boost_db and gate_3lo_db (.ac of the gate network,
 * v(rfg_p, rfg_n) over v(rf_p, rf_n), at 2.44 and 7.32 GHz: the design review's R5).
+* LO drive, over 25-75 ns: sa_max_v (the highest pair-source voltage, sa or sb: the RF tail's
+* largest Vds); loa_min, loa_max (lobuf output of pair A); lobuf_run_ua (both lobufs' supply
+* current, averaged) and lobuf_stop_ua (the same at the operating point, the LO stopped), each
+* the sum of the channel currents of the lobuf devices on vdd. chain_post.py reads the pairs'
+* channel currents (chain_pairs.txt) and prints overlap_pct, the share of the window in which
+* both pairs conduct: near 0 when the LO switches the pairs, tens of percent when it only
+* modulates them.
 .include ../spice/orpwell.spice
 .include env.spice
 
@@ -45,6 +52,15 @@ xm rfg_p rfg_n lo_p lo_n if_out iref t0 t1 t2 t3 ift_p ift_n test_en vdd 0
 .save v(vdd) v(if_p) v(if_n) v(rf_p) v(rf_n) v(xm.xcore.sa) v(xm.xcore.sb) i(vdd) v(xm.cm) v(if_out)
 .save v(amp_p) v(amp_n) v(rfg_p) v(rfg_n) v(vcmfb) v(xm.vcmref) v(xm.vbload) v(xm.vbrf)
 .save @m.xm.xcore.xmta.msky130_fd_pr__nfet_01v8[vdsat]
+.save v(xm.lo_a) @m.xm.xcore.xm1.msky130_fd_pr__nfet_01v8[id] @m.xm.xcore.xm2.msky130_fd_pr__nfet_01v8[id]
+.save @m.xm.xcore.xm3.msky130_fd_pr__nfet_01v8[id] @m.xm.xcore.xm4.msky130_fd_pr__nfet_01v8[id]
+* lobuf supply: MNR carries all of RRN's current; MPR, MP1-MP4 the rest
+.save @m.xm.xlobufa.xmnr.msky130_fd_pr__nfet_01v8[id] @m.xm.xlobufb.xmnr.msky130_fd_pr__nfet_01v8[id]
+.save @m.xm.xlobufa.xmpr.msky130_fd_pr__pfet_01v8[id] @m.xm.xlobufb.xmpr.msky130_fd_pr__pfet_01v8[id]
+.save @m.xm.xlobufa.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xm.xlobufb.xmp1.msky130_fd_pr__pfet_01v8[id]
+.save @m.xm.xlobufa.xmp2.msky130_fd_pr__pfet_01v8[id] @m.xm.xlobufb.xmp2.msky130_fd_pr__pfet_01v8[id]
+.save @m.xm.xlobufa.xmp3.msky130_fd_pr__pfet_01v8[id] @m.xm.xlobufb.xmp3.msky130_fd_pr__pfet_01v8[id]
+.save @m.xm.xlobufa.xmp4.msky130_fd_pr__pfet_01v8[id] @m.xm.xlobufb.xmp4.msky130_fd_pr__pfet_01v8[id]
 
 .control
 set wr_singlescale
@@ -59,7 +75,14 @@ let vout_op = v(if_out)
 let vsa_op = v(xm.xcore.sa)
 let vdsat_t = @m.xm.xcore.xmta.msky130_fd_pr__nfet_01v8[vdsat]
 set vdsat_v = "$&vdsat_t"
-print vcm_op vout_op vsa_op vdsat_t v(vcmfb) v(xm.vcmref) v(xm.vbload) v(xm.vbrf) v(if_p) v(if_n)
+let lobuf_i = @m.xm.xlobufa.xmnr.msky130_fd_pr__nfet_01v8[id] + @m.xm.xlobufb.xmnr.msky130_fd_pr__nfet_01v8[id]
+let lobuf_i = lobuf_i + @m.xm.xlobufa.xmpr.msky130_fd_pr__pfet_01v8[id] + @m.xm.xlobufb.xmpr.msky130_fd_pr__pfet_01v8[id]
+let lobuf_i = lobuf_i + @m.xm.xlobufa.xmp1.msky130_fd_pr__pfet_01v8[id] + @m.xm.xlobufb.xmp1.msky130_fd_pr__pfet_01v8[id]
+let lobuf_i = lobuf_i + @m.xm.xlobufa.xmp2.msky130_fd_pr__pfet_01v8[id] + @m.xm.xlobufb.xmp2.msky130_fd_pr__pfet_01v8[id]
+let lobuf_i = lobuf_i + @m.xm.xlobufa.xmp3.msky130_fd_pr__pfet_01v8[id] + @m.xm.xlobufb.xmp3.msky130_fd_pr__pfet_01v8[id]
+let lobuf_i = lobuf_i + @m.xm.xlobufa.xmp4.msky130_fd_pr__pfet_01v8[id] + @m.xm.xlobufb.xmp4.msky130_fd_pr__pfet_01v8[id]
+let lobuf_stop_ua = lobuf_i*1e6
+print lobuf_stop_ua vcm_op vout_op vsa_op vdsat_t v(vcmfb) v(xm.vcmref) v(xm.vbload) v(xm.vbrf) v(if_p) v(if_n)
 if (vcm_op < 0.6) | (vcm_op > 1.2) | (vout_op < 0.3) | (vout_op > 1.3) | (vsa_op < 0.1)
   echo "ERROR: chain operating point outside its range (not converged or stuck); no figures"
   quit 1
@@ -73,6 +96,24 @@ meas tran sb_min min v(xm.xcore.sb) from=25n to=75n
 let power_mw = power_w*1000
 let tail_margin_mv = (min(sa_min, sb_min) - $vdsat_v)*1000
 print power_mw tail_margin_mv
+* ---- LO drive: source-node peak, lobuf swing and current, pair currents ----
+meas tran sa_max max v(xm.xcore.sa) from=25n to=75n
+meas tran sb_max max v(xm.xcore.sb) from=25n to=75n
+meas tran loa_min min v(xm.lo_a) from=25n to=75n
+meas tran loa_max max v(xm.lo_a) from=25n to=75n
+let lobuf_i = @m.xm.xlobufa.xmnr.msky130_fd_pr__nfet_01v8[id] + @m.xm.xlobufb.xmnr.msky130_fd_pr__nfet_01v8[id]
+let lobuf_i = lobuf_i + @m.xm.xlobufa.xmpr.msky130_fd_pr__pfet_01v8[id] + @m.xm.xlobufb.xmpr.msky130_fd_pr__pfet_01v8[id]
+let lobuf_i = lobuf_i + @m.xm.xlobufa.xmp1.msky130_fd_pr__pfet_01v8[id] + @m.xm.xlobufb.xmp1.msky130_fd_pr__pfet_01v8[id]
+let lobuf_i = lobuf_i + @m.xm.xlobufa.xmp2.msky130_fd_pr__pfet_01v8[id] + @m.xm.xlobufb.xmp2.msky130_fd_pr__pfet_01v8[id]
+let lobuf_i = lobuf_i + @m.xm.xlobufa.xmp3.msky130_fd_pr__pfet_01v8[id] + @m.xm.xlobufb.xmp3.msky130_fd_pr__pfet_01v8[id]
+let lobuf_i = lobuf_i + @m.xm.xlobufa.xmp4.msky130_fd_pr__pfet_01v8[id] + @m.xm.xlobufb.xmp4.msky130_fd_pr__pfet_01v8[id]
+meas tran lobuf_run_a avg lobuf_i from=25n to=75n
+let sa_max_v = max(sa_max, sb_max)
+let lobuf_run_ua = lobuf_run_a*1e6
+print sa_max_v lobuf_run_ua
+let ia = @m.xm.xcore.xm1.msky130_fd_pr__nfet_01v8[id] + @m.xm.xcore.xm2.msky130_fd_pr__nfet_01v8[id]
+let ib = @m.xm.xcore.xm3.msky130_fd_pr__nfet_01v8[id] + @m.xm.xcore.xm4.msky130_fd_pr__nfet_01v8[id]
+wrdata chain_pairs.txt ia ib
 let ifd = v(if_p) - v(if_n)
 let rfd = v(rf_p) - v(rf_n)
 wrdata chain_tran.txt ifd rfd

@@ -79,11 +79,11 @@ C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 sig_type=std_logic lab=tgb}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {MTb tail of pair B, as MTa} 2040 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CLa model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CLa model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l25 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l26 sig_type=std_logic lab=lo_a}
-T {C_LO of pair A, about 1.6 pF: droop 300 uA x 205 ps / 1.6 pF = 38 mV, about 8x the source-node capacitance (hand estimate 0.2 pF); bottom plate (c1) on the low-impedance LO driver} 40 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=CLb model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+T {C_LO of pair A, about 0.8 pF: with CSa and the source node it passes about 0.85 of the lobuf's swing, so the tail's Vds stays under 1.8 V at 1.6 V; droop 300 uA x 205 ps / 0.95 pF = 65 mV; bottom plate (c1) on the low-impedance LO driver} 40 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=CLb model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 270 0 0 {name=l27 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 400 330 0 0 {name=l28 sig_type=std_logic lab=lo_b}
 T {C_LO of pair B, as CLa} 440 340 0 0 0.2 0.2 {}
@@ -190,3 +190,11 @@ C {devices/capa.sym} 400 1200 0 0 {name=CWn value=20f}
 C {devices/lab_pin.sym} 400 1170 0 0 {name=l78 sig_type=std_logic lab=if_n}
 C {devices/lab_pin.sym} 400 1230 0 0 {name=l79 sig_type=std_logic lab=vss}
 T {wire-load estimate of if_n (estimate)} 440 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1200 0 0 {name=CSa model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1170 0 0 {name=l80 sig_type=std_logic lab=sa}
+C {devices/lab_pin.sym} 800 1230 0 0 {name=l81 sig_type=std_logic lab=vss}
+T {CSa source-node shunt of pair A, about 0.06 pF with its edge: the lower arm of the divider with CLa} 840 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1200 0 0 {name=CSb model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 1170 0 0 {name=l82 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 1200 1230 0 0 {name=l83 sig_type=std_logic lab=vss}
+T {CSb source-node shunt of pair B, as CSa} 1240 1240 0 0 0.2 0.2 {}

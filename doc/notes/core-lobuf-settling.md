@@ -11,3 +11,6 @@
   the steady state.
 - Runs: a copy of the chain deck recording the pair source node in 5 ns windows at ss_hot
   (schematic), then `signoff sim signoff/orpwell.toml chain --corner ss_hot`.
+- Later: the feedback resistor is gone with the reworked lobuf; its gate resistors are
+  5.5 kohm for the same reason (note: with 18 kohm gate resistors the LO chain was still
+  settling inside the chain window).

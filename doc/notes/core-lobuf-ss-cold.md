@@ -21,3 +21,8 @@
   margin; neither is in the plan.
 - Runs: `signoff sim signoff/orpwell.toml chain --corner ss_cold` and a copy of the chain deck
   that also records the buffer's internal nodes (schematic).
+- Later: superseded. The two trip-point inverters are replaced by an AC-coupled first stage
+  whose current a replica sets, an AC-coupled second stage that idles low, and two
+  inverters (note: a trip-point first inverter left the pairs unswitched at ss_cold). At
+  ss_cold lo_a now swings 0.06-1.41 V and the source node 0.23-1.42 V; the pairs never
+  conduct together (overlap_pct 0, chain bench, schematic).

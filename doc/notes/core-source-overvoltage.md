@@ -12,3 +12,11 @@
   has not been checked.
 - Run: a copy of the chain deck recording the source node over 70-75 ns at ff_cold, ff_hot,
   ss_cold, ss_hot (schematic).
+- Later: fixed. With the lobuf reworked (note: a trip-point first inverter left the pairs
+  unswitched at ss_cold), C_LO is 0.8 pF and a 0.06 pF MIM (CSa, CSb) from each source node
+  to vss makes a divider that passes about 0.85 of the lobuf's swing. The source node now
+  peaks at 1.60 V (tt), 1.70 V (ff_cold) and 1.73 V (ff_hot), and at most 1.75 V over six
+  mismatch samples at ff_hot; the chain bench prints it as sa_max_v. The lobuf output still
+  rises 58-73 mV above vdd at the fast corners (driver Cgd), which the divider absorbs.
+  Runs: `signoff sim signoff/orpwell.toml chain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`
+  and `--corner ff_hot --samples 6` (schematic).

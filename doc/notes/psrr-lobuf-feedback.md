@@ -29,3 +29,11 @@
 - Runs: `signoff sim signoff/orpwell.toml psrr|chain|cmfb|startup --corner
   tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` and `signoff sim signoff/orpwell.toml trim --corner
   tt,ss_hot,ff_hot --samples 0 -j 2`.
+- Later: the reworked lobuf idles with its driver output at vss (note: a trip-point first
+  inverter left the pairs unswitched at ss_cold), so in the frozen estimate no lobuf moves
+  with vdd: with one supply source per leaf the lobufs' share is below -100 dB at ff_hot (a
+  copy of the psrr deck, schematic). psrr is -27.1, -25.8, -25.9, -26.1 and -25.1 dB at tt, ss_cold,
+  ss_hot, ff_cold and ff_hot (psrr bench, schematic, with the present bias leaf);
+  the old lobuf with that bias leaf gives -27.1, -25.8, -25.9, -26.1 and -25.1 dB, so the
+  remaining figure comes from the core's common mode and the IF amplifier.
+  Run: `signoff sim signoff/orpwell.toml psrr --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`.
