@@ -84,10 +84,11 @@ the reason for none) and the test or run that covers it. "CI" means the run is p
        internal nodes: through the RF pins the core adds its own IM3, and the tester can
        keep a code at which the IF amplifier alone misses -50 dBc.
      - serious
-     - IF test pins joined to the core's IF nodes by switches that a test pin closes;
-       trim through them with the LO stopped; the open switches in the chain bench and
-       the layout.
-     - Not built yet: listed on the open-items list (iftest_pins).
+     - Resolved: the iftest leaf joins the pins ift_p and ift_n to the core's IF nodes
+       through R_T (about 30 kohm) and an lvt PMOS switch per side that test_en closes;
+       trim runs through them with the LO stopped. The open path is in every other bench.
+     - CI: trim drives the whole macro through ift_p/ift_n at every corner and seed; chain,
+       psrr, cmfb, noise and startup run with the path open (test_en low, pins on vss).
    * - S2
      - Dividing the IF output by the loaded pin voltage v(rf_p, rf_n), which the
        series-resonant gate network pulls down to about half the matched amplitude,
@@ -148,3 +149,157 @@ items (architecture_review) until it is held.
      - The IF node's resistance is 1.4-3 kohm per side, not 6 kohm; the IF pole is far
        above 80 MHz (311 MHz or more) and the core's gain still above its budget.
      - The short load and pair devices' output resistance sets it (core IF resistance).
+
+Revision 2 of the plan and the reading of the first circuits
+------------------------------------------------------------
+
+A review of the plan's second revision (the IF test path, the layout of ifamp and idac,
+the model) added cases T1 to T4; a reading of the first circuits' netlists and waveforms
+added W1 to W9. Each is kept here as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - T1
+     - A test switch that barely conducts at the IF common mode distorts the trim
+       stimulus; the trim then cancels the path, and the die in operation keeps the IM3
+       that the path hid.
+     - serious
+     - An lvt PMOS switch, 50/0.35 (an NMOS does not conduct at 0.83-0.91 V), 0.6 kohm at
+       ss, 1.4 V, -20 C; 19/0.35 gave 1.6 kohm there and a path IM3 of -58.5 dBc in the held
+       run, which hid 7 dB of the amplifier's own IM3 (design note: iftest switch size).
+     - CI: trim prints the path's own IM3 at the IF nodes, worst over the 16 codes and the
+       held run; the project row path_im3 holds it at -66 dBc or less at every corner. Run
+       by hand at tt: IM3 against code through the path with the LO stopped beside the LO
+       running with an RF two-tone (design note: trim path against LO running).
+   * - T2
+     - The model has no output pole and reads 2.7-4 dB high against the transistors.
+     - serious
+     - Comes with the model (a one-pole filter fitted from the amplifier's .ac).
+     - Not built yet: the model and its row model_agreement are on the open-items list.
+   * - T3
+     - A 4 x 4 DAC array cannot put the LSB's centroid on the array's centre, so the
+       centroid check either fails a correct layout or misses a moved MSB unit.
+     - moderate
+     - 30 half units (lvt 3.1/1; 2, 4, 8 and 16 per bit) in a 4 x 8 array with 2 dummies
+       inside, in a ring of dummy units: every bit's centroid on the centre (design note:
+       idac half unit width).
+     - CI: the project's centroid check on both drawn cells (tolerance 10 nm; one MSB unit
+       moved one pitch shifts bit 3 by 150 nm), and the planted fault idac_msb_moved.
+   * - T4
+     - The trim bench on the whole macro, 55 runs of 17 transients, may crowd the CI
+       ceiling.
+     - moderate
+     - One run timed at tt before the bench was committed: 89 s of CPU on the schematic,
+       142 s with the IF amplifier extracted at a 0.5 ns step, 80 s at a 1 ns step whose
+       floor (-159 dBc) and per-code IM3 (within 0.03 dB) were measured; no shared
+       results, no skipped codes (design note: trim bench timing).
+     - CI's wall time, recorded in the closing record of the work.
+   * - W1
+     - The LO chain did not switch the core at ss_cold: lo_a swung 0.49-0.78 V and the
+       pair source node 0.27-0.52 V, both pairs conducting 36 % of the time; the core
+       converted as a modulated transconductor, so no row failed.
+     - serious
+     - The LO buffer redesigned: an AC-coupled split-gate first stage (n gate from a
+       resistor-fed replica, p gate self-biased from the stage's output), an AC-coupled
+       second stage, then two inverters. lo_a now swings 0.06-1.41 V at ss_cold and both
+       pairs never conduct together (design notes: lobuf split gate, lobuf duty overlap).
+     - CI: chain prints overlap_pct, the share of the window in which both pairs carry
+       more than 10 % of the on-pair current; the project row lo_switching holds it at 5 %
+       or less at every corner (0 % at the five corners, at most 1.7 % over 6 seeds).
+   * - W2
+     - The first LO buffer inverter was class A at its trip point: 1.02 mA at ff_hot, the
+       two buffers 8.2 mW with the LO stopped there.
+     - moderate
+     - Part of W1's redesign: no stage idles at its threshold; the first stage's idle
+       current is set by a resistor (28-86 uA over the corners); both buffers draw
+       0.11-0.35 mA with the LO stopped and 2.5-3.4 mA running.
+     - CI: chain prints lobuf_stop_ua and lobuf_run_ua at every corner; power at tt.
+   * - W3
+     - The RF tail's Vds reached 1.88 V at ff_hot while carrying current, above the 1.8 V
+       devices' nominal supply.
+     - moderate
+     - C_LO 0.8 pF with a 5 x 5 um MIM from each pair source to vss: the source node
+       takes about 0.85 of the buffer's swing, peak 1.73 V at ff_hot.
+     - CI: chain prints sa_max_v; the project row tail_vds holds it at 1.8 V or less at
+       every corner.
+   * - W4
+     - At -40 dBm the IF amplifier's input carries about 146 mV, 11 dB above the trim
+       level; the chain compresses by 1 dB near -30 dBm.
+     - moderate
+     - Not repaired in this work: the gain against linearity trade needs the model's
+       whole-chain IIP3.
+     - Open (the model, the stretch row iip3_model).
+   * - W5
+     - The start-up bench compared the settled nodes with their own final values, so a
+       circuit that starts into a wrong state settles and passes.
+     - moderate
+     - The bench also runs the .op at the full supply and compares 19 nodes (the IF common
+       mode and output, every bias level, the CMFB output, both LO buffers' self-bias
+       nodes, both pair sources) at the end of the ramp with it; it fails on a difference
+       above 10 mV.
+     - CI: startup at every corner (op_diff_mv printed).
+   * - W6
+     - The DAC: monotonic, DNL 0.08 LSB at tt, code 0 leaks 30 nA at ff_hot.
+     - minor
+     - None needed; the DAC was redrawn for T3.
+     - CI: idac's own configuration, DNL of the extracted DAC at three corners and 30
+       seeds.
+   * - W7
+     - The noise estimate computed F - 1: the source's converted noise was missing from
+       the numerator.
+     - moderate
+     - F = (N_out + N_src) / N_src, computed by the measurement code (measure.noise).
+     - Unit tests with known answers (3.01 and 6.02 dB, phase averaging in both orders,
+       bad inputs); noise bench at tt.
+   * - W8
+     - The RF pairs' 1/f noise is most of the noise estimate.
+     - moderate
+     - Not repaired in this work (the gate area of the RF devices, with the gate network
+       retuned).
+     - Open (stretch row nf_dsb).
+   * - W9
+     - The IF amplifier's cancellation holds over a narrow output range (100-120 mV a
+       tone, not 210 mV).
+     - moderate
+     - Not repaired in this work (the conversion gain cut after the RF pairs).
+     - Open (the model's IIP3).
+
+Feedback loops and self-biased blocks
+-------------------------------------
+
+Every feedback loop and self-biased block of the macro, with the bench or run that shows
+its stability or start-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Loop or block
+     - What could fail
+     - Bench or run that shows it
+   * - Common-mode feedback of the core's IF loads (cmfb leaf, CMFB load share)
+     - Phase margin at the slowest corner; the IF common-mode pole as second pole.
+     - CI: cmfb, Middlebrook loop gain in both frozen phases at every corner (row
+       cmfb_pm, at least 60 deg) and the common-mode pole; startup settles cm to its .op.
+   * - LO buffer first stage, p gate self-biased from its own output through 5.5 kohm
+     - A second operating point or a slow bias after a change of the LO level.
+     - CI: startup compares both buffers' self-bias nodes with the .op at the end of the
+       ramp at every corner; chain checks that the LO alternates the pairs (overlap_pct
+       fails with an error otherwise).
+   * - Bias leaf: replicas and source followers (RF replica on a tail replica and a
+       follower from vbtail2; main pair and cascode replicas on followers ym, yc)
+     - These are open mirrors and followers, with no closed loop of their own; a
+       follower could start at a wrong level.
+     - CI: startup compares every bias level (vbtail, vbtail2, vbrf, vcmref, vbload, vbn,
+       vbcas, vbmain, vbaux, vbp_dac) with the .op at every corner.
+   * - IF amplifier (mirror-loaded pair with the aux pair crossed onto the cascodes)
+     - Open-loop stage; its output level must land inside the swing at every code.
+     - CI: trim checks every code's output operating point and gain; ifamp's own
+       configuration checks the drawn cell's gain at three corners.

@@ -11,30 +11,39 @@ trim code is a pin bus, set once per die at 25 C and 1.5 V.
  rf_p/rf_n --L_G (bench model)--> rfg_p/rfg_n
                                      |
    lo_p --lobuf--> lo_a --C_LO--> [ rfcore: pairs A and B, PMOS loads, shunt ] --if_p/if_n--> [ ifamp ] --> if_out
-   lo_n --lobuf--> lo_b --C_LO-->        ^ vcmfb           | cm                                ^ auxs
-                                      [ cmfb ] <-- vcmref --+                              [ idac ] <-- trim[3:0]
+   lo_n --lobuf--> lo_b --C_LO-->        ^ vcmfb           | cm     ^                          ^ auxs
+                                      [ cmfb ] <-- vcmref --+  [ iftest ] <-- ift_p/ift_n   [ idac ] <-- trim[3:0]
+                                                                   ^ test_en
                                   [ bias ] <-- iref (10 uA): every bias voltage of the macro
 ```
 
 Leaf cells are xschem schematics (`xschem/`), netlisted into `build/netlist/`; the level
-above them is hand-written SPICE (`spice/orpwell.spice`). Benches are plain ngspice decks
-(`benches/`), except the trim search, a command (`benches/trim.py`). The measurement code
-(`measure/`) has its own tests (`tests/`).
+above them is hand-written SPICE (`spice/orpwell.spice`). The IF amplifier and the current
+DAC are drawn by Magic Tcl scripts (`layout/`) into `build/layout/`, and the sign-off
+simulates their extracted netlists. Benches are plain ngspice decks (`benches/`), except the
+trim, a command (`benches/trim.py`). The measurement code (`measure/`) and the layout check
+(`layout/centroid.py`) have their own tests (`tests/`); planted faults are in `tests/faults/`.
 
 ## Design
 
 - rfcore: two nfet_01v8 pairs (30/0.15 per device, about 600 uA in a pair's on phase),
-  one tail per pair, C_LO of about 1.6 pF from each LO buffer to its pair's source node, a
+  one tail per pair, C_LO of about 0.8 pF from each LO buffer to its pair's source node with
+  a small MIM from that node to vss (the node takes about 0.85 of the buffer's swing), a
   shunt MIM at each gate so that the 10 nH gate inductor resonates near 2.44 GHz, PMOS
   loads with a 25 % share under common-mode feedback, and a res_high_po shunt whose
   midpoint is the common-mode sense.
-- lobuf: AC-coupled CMOS inverter self-biased by a 2 kohm res_high_po, then a driver
-  inverter.
+- lobuf: an AC-coupled split-gate first stage (n gate from a resistor-fed replica, p gate
+  self-biased from its own output), an AC-coupled second stage, then two inverters; no
+  stage idles at its threshold, so the buffers draw 0.1-0.35 mA with the LO stopped.
 - cmfb: five-transistor error amplifier with its dominant-pole MIM on vcmfb.
 - ifamp: AC-coupled NMOS main pair (150 uA tail) with NMOS cascodes and an lvt PMOS mirror;
   an auxiliary PMOS pair at low overdrive, drains crossed onto the cascode sources, whose
   tail is the current DAC.
-- idac: 15 unit lvt PMOS sources (1, 2, 4, 8), a series switch and an inverter per bit.
+- idac: 30 half-unit lvt PMOS sources (2, 4, 8, 16) in a 4 x 8 array inside a ring of
+  dummy units, every bit's centroid on the array's centre; a series switch and an
+  inverter per bit.
+- iftest: per side a 30 kohm res_high_po from the test pin and an lvt PMOS switch (50/0.35)
+  onto the core's IF node, closed by test_en; open, it adds 15 fF to each IF node.
 - bias: every level from the 10 uA iref, through mirrors that keep their current with
   0.15 V across them at 1.4 V; replicas for the RF gate bias and the IF amplifier's levels.
 
@@ -51,7 +60,32 @@ to the plan while building.
 | if_out | IF amplifier output, single-ended, for 2 pF in parallel with 10 kohm returned to the next stage's common mode (0.75 V) |
 | iref | bias current, 10 uA into the pin |
 | trim0 .. trim3 | trim code, static CMOS levels (trim0 the least significant bit); code 0 turns the auxiliary pair off |
+| ift_p, ift_n | IF test inputs for production trim: a differential two-tone about 0.75 V from 50 ohm a side, through 30 kohm a side onto the core's IF nodes; tied to vss in operation |
+| test_en | closes the IF test path when high (static CMOS level); low in operation |
 | vdd, vss | 1.5 V supply (1.4 to 1.6 V) and ground |
+
+## Production trim
+
+The trim runs once per die at 25 C and 1.5 V, through the die's own test pins: iref on,
+LO stopped, RF pins terminated, test_en high; for each code 0 to 15 the two tones (9.5 and
+10.5 MHz, differential into ift_p/ift_n from 50 ohm a side about 0.75 V) are scaled so that
+each reads 100 mV peak at if_out, and IM3 is recorded; the lowest-IM3 code is kept and
+test_en goes low. The trim bench (`benches/trim.py`) runs exactly this on the whole macro at
+every corner and mismatch seed, then holds the kept code at the corner's supply and
+temperature. It also prints the test path's own IM3 at the core's IF nodes (project row
+path_im3, at most -66 dBc) and the IF common mode in test mode.
+
+## Layout
+
+The IF amplifier and the current DAC are drawn by Magic Tcl scripts that place the kit's
+devices and draw their own wires (`make layout`). The matched groups (main pair, aux pair,
+PMOS mirror; the DAC's four bits) are common-centroid between dummies; `make centroid`
+reads the GDS with KLayout's module and holds each group's centroids within 10 nm.
+`signoff run signoff/ifamp.toml` and `signoff/idac.toml` check DRC (KLayout and Magic) and
+LVS (netgen) and extract them; `make pngs` draws the pictures below.
+
+![IF amplifier layout](doc/layout_ifamp.png)
+![DAC layout](doc/layout_idac.png)
 
 ## Results
 
