@@ -199,7 +199,7 @@ C {lab_pin.sym} 780 900 0 0 {name=l76 lab=vbload}
 C {lab_pin.sym} 820 870 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 820 900 0 0 {name=l78 lab=vdd}
 T {MP7: vbload diode pfet_01v8 W=2 L=0.5 at 10 uA (the core load geometry)} 840 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=MP8 L=2 W=24 nf=3 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=MP8 L=2 W=48 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -208,8 +208,8 @@ C {lab_pin.sym} 1220 930 0 0 {name=l79 lab=vbmain}
 C {lab_pin.sym} 1180 900 0 0 {name=l80 lab=pm}
 C {lab_pin.sym} 1220 870 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 1220 900 0 0 {name=l82 lab=vdd}
-T {MP8: 5 uA into the main pair replica (half of MP0, 3 x 8 um)} 1240 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=MN7 L=0.5 W=0.6 nf=1 mult=1
+T {MP8: 10 uA into the main pair replica (MP0's copy, 6 x 8 um)} 1240 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=MN7 L=0.5 W=1.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -218,13 +218,28 @@ C {lab_pin.sym} 1620 870 0 0 {name=l83 lab=vbmain}
 C {lab_pin.sym} 1580 900 0 0 {name=l84 lab=vbmain}
 C {lab_pin.sym} 1620 930 0 0 {name=l85 lab=ym}
 C {lab_pin.sym} 1620 900 0 0 {name=l86 lab=vss}
-T {MN7: main pair replica W=0.6 L=0.5 at 5 uA (main device W=9 at 75 uA)} 1640 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 900 0 0 {name=R7 W=0.35 L=39.3 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 870 0 0 {name=l87 lab=ym}
-C {lab_pin.sym} 2000 930 0 0 {name=l88 lab=vss}
-C {lab_pin.sym} 1980 900 0 0 {name=l89 lab=vss}
-T {R7: ifamp tail drain level: 5 uA x R7 = about 0.19 V (tail Vdsat 0.15-0.17 V): the lowest that leaves the pair and cascode room under out = 0.55 V} 2040 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MP9 L=2 W=24 nf=3 mult=1
+T {MN7: main pair replica W=1.2 L=0.5 at 10 uA, the main devices' 8.3 uA/um; at W=0.6 its narrow-width shift put the ss tail level 19 mV above the ff one at 85 C, at W=1.2 they are within 4 mV} 1640 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 900 0 0 {name=MN13 L=1 W=56 nf=7 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 870 0 0 {name=l140 lab=vdd}
+C {lab_pin.sym} 1980 900 0 0 {name=l141 lab=iref}
+C {lab_pin.sym} 2020 930 0 0 {name=l142 lab=ym}
+C {lab_pin.sym} 2020 900 0 0 {name=l143 lab=vss}
+T {MN13: ym follower lvt W=56 L=1 (7 x 8 um) from the iref gate, 2.8-3.1 uA (weak inversion): ym = the iref gate less its Vgs, 0.18-0.22 V, flat with the resistors; MT keeps 91-110 mV above its Vdsat at the five corners} 2040 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=MN14 L=4 W=41.6 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 870 0 0 {name=l144 lab=ym}
+C {lab_pin.sym} 2380 900 0 0 {name=l145 lab=iref}
+C {lab_pin.sym} 2420 930 0 0 {name=l146 lab=vss}
+C {lab_pin.sym} 2420 900 0 0 {name=l147 lab=vss}
+T {MN14: sink 12.9 uA at ym (41.6/32 of MN0): the main pair replica's 10 uA and MN13's rest; 82 mV above its Vdsat at ss_hot} 2440 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MP9 L=2 W=48 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -233,8 +248,8 @@ C {lab_pin.sym} 20 1230 0 0 {name=l90 lab=vbcas}
 C {lab_pin.sym} -20 1200 0 0 {name=l91 lab=pm}
 C {lab_pin.sym} 20 1170 0 0 {name=l92 lab=vdd}
 C {lab_pin.sym} 20 1200 0 0 {name=l93 lab=vdd}
-T {MP9: 5 uA into the cascode replica (half of MP0, 3 x 8 um); Vsd only 0.11-0.15 V at 1.4 V} 40 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MN8 L=0.3 W=2 nf=1 mult=1
+T {MP9: 10 uA into the cascode replica (MP0's copy, 6 x 8 um); Vsd 0.17-0.2 V at 1.4 V} 40 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MN8 L=0.3 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -243,12 +258,27 @@ C {lab_pin.sym} 420 1170 0 0 {name=l94 lab=vbcas}
 C {lab_pin.sym} 380 1200 0 0 {name=l95 lab=vbcas}
 C {lab_pin.sym} 420 1230 0 0 {name=l96 lab=yc}
 C {lab_pin.sym} 420 1200 0 0 {name=l97 lab=vss}
-T {MN8: cascode replica W=2 L=0.3 at 5 uA (cascode W=30 at 75 uA)} 440 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 1200 0 0 {name=R8 W=0.35 L=86.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 800 1170 0 0 {name=l98 lab=yc}
-C {lab_pin.sym} 800 1230 0 0 {name=l99 lab=vss}
-C {lab_pin.sym} 780 1200 0 0 {name=l100 lab=vss}
-T {R8: main pair drain level: 5 uA x R8 = about 0.44 V; the cascode source sits about 0.4 V (lower density than the replica): pair Vds 0.2 V (Vdsat 0.14-0.17 V), output cascode Vds 0.15 V at out = 0.55 V (Vdsat 0.07 V)} 840 1140 0 0 0.2 0.2 {}
+T {MN8: cascode replica W=4 L=0.3 at 10 uA, the cascodes' 2.5 uA/um (cascode W=30 at 75 uA)} 440 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MN15 L=0.5 W=24 nf=3 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1170 0 0 {name=l148 lab=vdd}
+C {lab_pin.sym} 780 1200 0 0 {name=l149 lab=vbmain}
+C {lab_pin.sym} 820 1230 0 0 {name=l150 lab=yc}
+C {lab_pin.sym} 820 1200 0 0 {name=l151 lab=vss}
+T {MN15: yc follower W=24 L=0.5 (3 x 8 um) from vbmain, 3.1-3.6 uA (weak inversion): yc - ym = MN7's Vgs less MN15's grows with the pair's overdrive, so the main pair keeps 45-61 mV above its Vdsat at the five corners} 840 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1200 0 0 {name=MN16 L=4 W=41.6 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1170 0 0 {name=l152 lab=yc}
+C {lab_pin.sym} 2380 1200 0 0 {name=l153 lab=iref}
+C {lab_pin.sym} 2420 1230 0 0 {name=l154 lab=vss}
+C {lab_pin.sym} 2420 1200 0 0 {name=l155 lab=vss}
+T {MN16: sink 13.1 uA at yc (41.6/32 of MN0): the cascode replica's 10 uA and MN15's rest} 2440 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=R9 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 1170 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 1200 1230 0 0 {name=l102 lab=auxr}

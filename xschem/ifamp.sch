@@ -69,7 +69,7 @@ C {lab_pin.sym} 1620 270 0 0 {name=l29 lab=tail}
 C {lab_pin.sym} 1580 300 0 0 {name=l30 lab=vbt}
 C {lab_pin.sym} 1620 330 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1620 300 0 0 {name=l32 lab=vss}
-T {MT: tail W=120 L=1 (5 um fingers) on the local gate vbt, 16x MND: 1.25 uA/um, so Vdsat is 0.08-0.12 V and MT stays a current source at the 0.17-0.24 V that the vbmain level leaves it (129-152 uA, gds 30-93 uS over the five corners; the first cut, W=30 on vbn at 5 uA/um, sat at Vds = Vdsat with gds 110-180 uS, and the IF common mode then moved the tail current, which the mirror passed to out). Operating points of bias + ifamp + idac, code 15, schematic; see doc/notes/psrr-ifamp-tail.md} 1640 240 0 0 0.2 0.2 {}
+T {MT: tail W=120 L=1 (5 um fingers) on the local gate vbt, 16x MND: 1.25 uA/um, so Vdsat is 0.08-0.12 V and MT stays a current source at the 0.20-0.22 V that the vbmain level leaves it (129-152 uA, gds 30-93 uS over the five corners; the first cut, W=30 on vbn at 5 uA/um, sat at Vds = Vdsat with gds 110-180 uS, and the IF common mode then moved the tail current, which the mirror passed to out). Operating points of bias + ifamp + idac, code 15, schematic; see doc/notes/psrr-ifamp-tail.md} 1640 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MC1 L=0.3 W=30 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

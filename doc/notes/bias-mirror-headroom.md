@@ -38,3 +38,4 @@
   startup at ss_cold and ss_hot, trim at tt, ss_hot and ss_cold (schematic).
 - Later: the res_high_po level under the vbrf replica was replaced by a tail replica and a
   follower (bias vbrf tail level).
+  R7 and R8 later gave way to follower levels (ifamp held IM3 at ss_hot).
