@@ -45,7 +45,9 @@ trim, a command (`benches/trim.py`). The measurement code (`measure/`) and the l
 - iftest: per side a 30 kohm res_high_po from the test pin and an lvt PMOS switch (50/0.35)
   onto the core's IF node, closed by test_en; open, it adds 15 fF to each IF node.
 - bias: every level from the 10 uA iref, through mirrors that keep their current with
-  0.15 V across them at 1.4 V; replicas for the RF gate bias and the IF amplifier's levels.
+  0.15 V across them at 1.4 V; replicas for the RF gate bias and the IF amplifier's levels,
+  whose tail and drain levels come from source followers that track the devices' overdrive
+  rather than from resistor drops.
 
 The design notes (`doc/notes/`) keep each design failure met on the way, with its cause and
 fix; the review table (`doc/design_review.rst`) keeps the plan's faults and the changes made
