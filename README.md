@@ -124,13 +124,16 @@ test pins.
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this design environment (read
-`signoff help`): CI runs `signoff run signoff/orpwell.toml` whole, over the specification's
-corners and mismatch samples. Its last line is the verdict, and only `SIGNOFF PASS` is
-signed off; `SIGNOFF OPEN` means that everything that failed is on the list of open items,
-`signoff/pending`, which CI prints.
+`signoff help`). CI runs `signoff run` whole on each configuration in `signoff/`:
+`orpwell.toml` (the specification's rows and the project's own, over the specification's
+corners and mismatch samples, with the planted circuit fault), `ifamp.toml` and `idac.toml`
+(each drawn cell's DRC, LVS, extraction and one row of its own at three corners; the DAC's
+with the planted layout fault). Each run's last line is its verdict, and only
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the
+list of open items, `signoff/pending`, which CI prints.
 
-Also needed: xschem, ngspice (45), GNU make, Python 3 with numpy and pytest, and the
-sky130A kit under `$PDK_ROOT`.
+Also needed: xschem, ngspice (45), Magic, netgen, KLayout, GNU make, Python 3 with numpy,
+pytest and klayout, and the sky130A kit under `$PDK_ROOT`.
 
 ## Commands
 
@@ -138,6 +141,11 @@ The main job, the whole macro at the typical corner with its results table:
 
     make chain
 
-The tests (netlists, the measurement code's tests, then the whole sign-off):
+The tests (netlists, layouts, the project's own tests, the centroid check, then every
+sign-off configuration):
 
     make test
+
+Outside CI: `make trim-compare` (IM3 against code through the test path with the LO
+stopped, beside the LO running with an RF two-tone, at tt, about 50 minutes on 4 cores) and
+the crossings of the specification's ranges (design note: corner crossings).
