@@ -94,8 +94,22 @@ def find_device(netlist: str, subckt: str, model: str, drain: str, source: str) 
     raise BenchError(f"no {model} from {drain} to {source} in subcircuit {subckt}")
 
 
-def probe(path: str, inst: str, model: str) -> str:
-    return f"@m.{path}.{inst}.msky130_fd_pr__{model}[vdsat]"
+def find_unit(netlist: str, subckt: str, model: str, out: str, supply: str) -> list[str]:
+    """A current source from SUPPLY to OUT: one device, or an upper and a lower in series."""
+    for words in devices(netlist, subckt):
+        if len(words) < 6 or not any(w.endswith(model) for w in words[5:6]):
+            continue
+        d, s = words[1], words[3]
+        if out in (d, s):
+            inner = s if d == out else d
+            if inner == supply:
+                return [words[0]]
+            return [find_device(netlist, subckt, model, inner, supply), words[0]]
+    raise BenchError(f"no {model} on {out} in subcircuit {subckt}")
+
+
+def probe(path: str, inst: str, model: str, what: str = "vdsat") -> str:
+    return f"@m.{path}.{inst}.msky130_fd_pr__{model}[{what}]"
 
 
 # ---------------------------------------------------------------------------------------
@@ -267,10 +281,12 @@ def main() -> int:
         # aux pair and one unit of each DAC bit, found by their terminals
         aux = [find_device(cells, "ifamp", "pfet_01v8", "a2", "auxs"),
                find_device(cells, "ifamp", "pfet_01v8", "a1", "auxs")]
-        units = [find_device(cells, "idac", "pfet_01v8_lvt", f"u{k}", "vdd") for k in range(4)]
+        units = [find_unit(cells, "idac", "pfet_01v8_lvt", f"u{k}", "vdd") for k in range(4)]
         margins = [f"v({BODY}.auxs)-v({BODY}.xifamp.a2) {probe(BODY + '.xifamp', aux[0], 'pfet_01v8')}",
                    f"v({BODY}.auxs)-v({BODY}.xifamp.a1) {probe(BODY + '.xifamp', aux[1], 'pfet_01v8')}"]
-        margins += [f"v(vdd)-v({BODY}.xidac.u{k}) {probe(BODY + '.xidac', units[k], 'pfet_01v8_lvt')}"
+        margins += [f"v(vdd)-v({BODY}.xidac.u{k}) {probe(BODY + '.xidac', units[k][-1], 'pfet_01v8_lvt')}"
+                    + "".join(f" {probe(BODY + '.xidac', upper, 'pfet_01v8_lvt', 'vds')}"
+                              for upper in units[k][:-1])
                     for k in range(4)]
     except (BenchError, OSError) as exc:
         print(f"trim: FAILED: {exc}", file=sys.stderr)
@@ -354,8 +370,10 @@ def main() -> int:
             for k in range(4):
                 if bits(kept)[k]:
                     vsd = held[f"v(vdd)-v({BODY}.xidac.u{k})"]
-                    vdsat = held[probe(BODY + ".xidac", units[k], "pfet_01v8_lvt")]
-                    margins_v.append(vsd - abs(vdsat))
+                    vdsat = held[probe(BODY + ".xidac", units[k][-1], "pfet_01v8_lvt")]
+                    upper = sum(abs(held[probe(BODY + ".xidac", u, "pfet_01v8_lvt", "vds")])
+                                for u in units[k][:-1])
+                    margins_v.append(vsd - upper - abs(vdsat))
     except (BenchError, ValueError, KeyError, IndexError, OSError) as exc:
         print(f"trim: FAILED: {exc}", file=sys.stderr)
         return 1

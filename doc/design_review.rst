@@ -187,11 +187,14 @@ added W1 to W9. Each is kept here as above.
      - A 4 x 4 DAC array cannot put the LSB's centroid on the array's centre, so the
        centroid check either fails a correct layout or misses a moved MSB unit.
      - moderate
-     - 30 half units (lvt 3.1/1; 2, 4, 8 and 16 per bit) in a 4 x 8 array with 2 dummies
-       inside, in a ring of dummy units: every bit's centroid on the centre (design note:
+     - 30 half units (each two lvt 8.6/1 in series; 2, 4, 8 and 16 per bit) in a 4 x 8
+       array with 2 dummies inside, in a ring of dummy units: every bit's centroid on the
+       centre. The first half units (lvt 3.1/1) gave a DNL of 0.505 LSB at 1 of 30 seeds;
+       with 17 um2 of gate each the worst of 30 seeds is 0.195 LSB, extracted (design note:
        idac half unit width).
      - CI: the project's centroid check on both drawn cells (tolerance 10 nm; one MSB unit
-       moved one pitch shifts bit 3 by 150 nm), and the planted fault idac_msb_moved.
+       moved one pitch shifts bit 3 by 269 nm), the planted fault idac_msb_moved, and the
+       DAC's own DNL row at 30 seeds.
    * - T4
      - The trim bench on the whole macro, 55 runs of 17 transients, may crowd the CI
        ceiling.

@@ -32,9 +32,9 @@ DUMMY = "dummy"
 
 # A common-centroid placement puts every member's mean on the same point, exactly up to the
 # 5 nm grid and the rounding of a mean (under 1 nm). One of the 16 MSB half units of the DAC
-# moved by one pitch (2.4 um) shifts its member's centroid by 150 nm, and a unit of any
+# moved by one pitch (4.3 um) shifts its member's centroid by 269 nm, and a unit of any
 # smaller member shifts it further, so 10 nm holds a correct layout and catches that move
-# fifteen times over.
+# more than twenty times over.
 TOLERANCE_UM = 0.010
 
 

@@ -64,18 +64,27 @@ proc place {cell inst x y} {
 }
 
 # ---- unit cells ----
-# Half unit: lvt W=3.1 L=1, gate contact on top. Local terminals:
-#   source m1 x -0.76..-0.53, drain m1 x 0.53..0.76, both y -1.73..1.37
-#   gate m1 x -0.48..0.48, y 1.575..1.805
-set unit {sky130_fd_pr__pfet_01v8_lvt w 3.1 l 1 nf 1 guard 0 topc 1 botc 0 full_metal 1}
+# Half unit: two lvt W=8.6 L=1 in series, the upper (source on vdd) left of the lower.
+# Local terminals about the pair's centre, devices at x = -/+ unit_dx:
+#   upper source m1 x -1.71..-1.48, lower drain m1 x 1.48..1.71, both y -4.48..4.12
+#   middle node m1 x -0.42..0.42 (upper drain to lower source), y -4.48..4.12
+#   gate bar m1 x -1.43..1.43, y 4.325..4.555
+set unit_dx 0.95
+device_cell idac_unit_device sky130_fd_pr__pfet_01v8_lvt w 8.6 l 1 nf 1 \
+    guard 0 topc 1 botc 0 full_metal 1
 foreach member {b0 b1 b2 b3 dummy} {
-    device_cell idac_dac_$member {*}$unit
+    cellname create idac_dac_$member
+    load idac_dac_$member
+    place idac_unit_device upper [expr {-$unit_dx}] 0
+    place idac_unit_device lower $unit_dx 0
+    rect metal1 [expr {0.53 - $unit_dx}] -4.48 [expr {$unit_dx - 0.53}] 4.12
+    rect metal1 [expr {-0.48 - $unit_dx}] 4.325 [expr {$unit_dx + 0.48}] 4.555
 }
 
-# dummy: gate and drain on its source
+# dummy: gate, middle node and drain on its source
 load idac_dac_dummy
-rect metal1 -0.76 1.30 -0.40 1.805
-rect metal1 -0.775 -1.95 0.775 -1.62
+rect metal1 [expr {-0.76 - $unit_dx}] 4.05 [expr {-0.40 - $unit_dx}] 4.555
+rect metal1 [expr {-0.775 - $unit_dx}] -1.68 [expr {0.775 + $unit_dx}] -1.32
 
 # ---- switch and inverter cells ----
 # Switch W in step with the bit weight, gate contact on top; inverter devices with the gate
@@ -94,10 +103,11 @@ cellname create idac
 load idac
 
 # array: 10 x 6 places, the outer ring dummies; rows listed from the top
-set pitch_x 2.4
-set pitch_y 4.2
+set pitch_x 4.3
+set pitch_y 9.7
+set tap_gap 0.4
 set x0 10.0
-set y0 15.4
+set y0 18.15
 set rows {
     {D D D D D D D D D D}
     {D D 3 2 3 1 3 2 3 D}
@@ -115,13 +125,14 @@ set track(u0)      -0.88
 set track(u1)      -0.26
 set track(u2)       0.36
 set track(u3)       0.98
-set track(vbp_dac)  1.69
+set track(vbp_dac)  4.44
 
 # m3 buses left of the array, nearest first
-set ring_left   [expr {$x0 - 0.97 - 0.6}]
-set ring_right  [expr {$x0 + ($ncols - 1) * $pitch_x + 0.97 + 0.6}]
-set ring_bottom [expr {$y0 - 2.04 - 0.6}]
-set ring_top    [expr {$y0 + ($nrows - 1) * $pitch_y + 1.87 + 0.6}]
+set unit_x [expr {$unit_dx + 0.97}]
+set ring_left   [expr {$x0 - $unit_x - 0.6}]
+set ring_right  [expr {$x0 + ($ncols - 1) * $pitch_x + $tap_gap + $unit_x + 0.6}]
+set ring_bottom [expr {$y0 - 4.79 - 0.6}]
+set ring_top    [expr {$y0 + ($nrows - 1) * $pitch_y + 4.625 + 0.6}]
 set n 0
 foreach net {vdd vbp_dac u0 u1 u2 u3} {
     set bus($net) [expr {$ring_left - 1.2 - $n * 1.0}]
@@ -133,15 +144,15 @@ for {set j 0} {$j < $nrows} {incr j} {
     set row [lindex $rows [expr {$nrows - 1 - $j}]]
     set y [expr {$y0 + $j * $pitch_y}]
     for {set i 0} {$i < $ncols} {incr i} {
-        set x [expr {$x0 + $i * $pitch_x}]
+        set x [expr {$x0 + $i * $pitch_x + ($i >= $ncols / 2 ? $tap_gap : 0)}]
         set code [lindex $row $i]
         if {$code eq "D"} {
             place idac_dac_dummy dac_r${j}_c${i} $x $y
-            via1 [expr {$x - 0.645}] [expr {$y + $track(vdd)}]
+            via1 [expr {$x - $unit_dx - 0.645}] [expr {$y + $track(vdd)}]
         } else {
             place idac_dac_b$code dac_r${j}_c${i} $x $y
-            via1 [expr {$x - 0.645}] [expr {$y + $track(vdd)}]
-            via1 [expr {$x + 0.645}] [expr {$y + $track(u$code)}]
+            via1 [expr {$x - $unit_dx - 0.645}] [expr {$y + $track(vdd)}]
+            via1 [expr {$x + $unit_dx + 0.645}] [expr {$y + $track(u$code)}]
             via1 $x [expr {$y + $track(vbp_dac)}]
         }
     }
@@ -156,6 +167,23 @@ for {set j 0} {$j < $nrows} {incr j} {
         via2 $bus($net) $ty
     }
     via1 $ring_left [expr {$y + $track(vdd)}]
+}
+
+# n-well tap column between the array's halves
+# The ring alone leaves the middle columns more than 15 um from a tap (latch-up rule LU.3).
+set tap_x [expr {$x0 + ($ncols / 2 - 0.5) * $pitch_x + $tap_gap / 2}]
+set tap_bottom [expr {$y0 - 4.48}]
+set tap_top    [expr {$y0 + ($nrows - 1) * $pitch_y + 4.12}]
+rect nsubdiff     [expr {$tap_x - 0.21}]  $tap_bottom [expr {$tap_x + 0.21}]  $tap_top
+rect nsubdiffcont [expr {$tap_x - 0.085}] [expr {$tap_bottom + 0.12}] \
+                  [expr {$tap_x + 0.085}] [expr {$tap_top - 0.12}]
+rect locali       [expr {$tap_x - 0.085}] $tap_bottom [expr {$tap_x + 0.085}] $tap_top
+rect viali        [expr {$tap_x - 0.085}] [expr {$tap_bottom + 0.3}] \
+                  [expr {$tap_x + 0.085}] [expr {$tap_top - 0.3}]
+rect metal1       [expr {$tap_x - 0.115}] [expr {$tap_bottom + 0.24}] \
+                  [expr {$tap_x + 0.115}] [expr {$tap_top - 0.24}]
+for {set j 0} {$j < $nrows} {incr j} {
+    via1 $tap_x [expr {$y0 + $j * $pitch_y + $track(vdd)}]
 }
 
 # n-well tap ring of the array, its left side on m1 for the vdd tracks
@@ -258,8 +286,8 @@ foreach k {0 1 2 3} {
 # ---- ports ----
 port_label vdd     metal3 [expr {$bus(vdd) - 0.2}] [expr {$level(vdd) + 1.0}] \
                           [expr {$bus(vdd) + 0.2}] [expr {$level(vdd) + 1.4}]
-port_label vbp_dac metal3 [expr {$bus(vbp_dac) - 0.2}] [expr {$y0 + 2.0}] \
-                          [expr {$bus(vbp_dac) + 0.2}] [expr {$y0 + 2.4}]
+port_label vbp_dac metal3 [expr {$bus(vbp_dac) - 0.2}] [expr {$y0 + $track(vbp_dac) + 0.4}] \
+                          [expr {$bus(vbp_dac) + 0.2}] [expr {$y0 + $track(vbp_dac) + 0.8}]
 port_label vss     metal2 $row_left [expr {$level(vss) - 0.14}] \
                           [expr {$row_left + 1.0}] [expr {$level(vss) + 0.14}]
 port_label auxs    metal2 $row_left [expr {$level(auxs) - 0.14}] \

@@ -39,9 +39,9 @@ trim, a command (`benches/trim.py`). The measurement code (`measure/`) and the l
 - ifamp: AC-coupled NMOS main pair (150 uA tail) with NMOS cascodes and an lvt PMOS mirror;
   an auxiliary PMOS pair at low overdrive, drains crossed onto the cascode sources, whose
   tail is the current DAC.
-- idac: 30 half-unit lvt PMOS sources (2, 4, 8, 16) in a 4 x 8 array inside a ring of
-  dummy units, every bit's centroid on the array's centre; a series switch and an
-  inverter per bit.
+- idac: 30 half-unit lvt PMOS sources (2, 4, 8, 16), each two W=8.6 L=1 in series, in a
+  4 x 8 array inside a ring of dummy units, every bit's centroid on the array's centre; a
+  series switch and an inverter per bit.
 - iftest: per side a 30 kohm res_high_po from the test pin and an lvt PMOS switch (50/0.35)
   onto the core's IF node, closed by test_en; open, it adds 15 fF to each IF node.
 - bias: every level from the 10 uA iref, through mirrors that keep their current with

@@ -9,3 +9,6 @@
   0.14 um metal-1 spacing.
 - Fix: the tie is as wide as the landing and overlaps it (m1 x -0.775..0.775,
   y -1.95..-1.62 about the unit's centre). DRC is clean in both rule sets, and LVS matches.
+  With the half units made of two devices in series, the tie runs at the landing's own
+  height (y -1.68..-1.32) from the upper device's source to the lower one's drain
+  (x -1.725..1.725 about the pair's centre), covering the landing.
