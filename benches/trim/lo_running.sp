@@ -6,18 +6,19 @@
 .include "@ROOT@/spice/orpwell.spice"
 .include "@ROOT@/benches/env.spice"
 
-.param b0=@B0@ b1=@B1@ b2=@B2@ b3=@B3@
+.param b0=@B0@ b1=@B1@ b2=@B2@ b3=@B3@ emf=@EMF@
 vdd vdd 0 1.5
 iref vdd iref 10u
 
-* ---- RF two-tone, -40 dBm a tone from 100 ohm differential ----
-* EMF per side 4.472 mV a tone (matched amplitude 4.472 mV differential); LO + 9.5 and
-* LO + 10.5 MHz; 50 ohm and 10 pF a side, then the bench's L_G and r_L (Q 10)
+* ---- RF two-tone from 100 ohm differential ----
+* emf: per side and per tone, 4.472 mV at -40 dBm a tone (matched amplitude 4.472 mV
+* differential); LO + 9.5 and LO + 10.5 MHz; 50 ohm and 10 pF a side, then the bench's
+* L_G and r_L (Q 10)
 .param lg=10n rl={2*3.14159265*2.44g*lg/10}
-v1p s1p 0 sin(0 4.472m 2.4495g)
-v2p sp s1p sin(0 4.472m 2.4505g)
-v1n s1n 0 sin(0 -4.472m 2.4495g)
-v2n sn s1n sin(0 -4.472m 2.4505g)
+v1p s1p 0 sin(0 {emf} 2.4495g)
+v2p sp s1p sin(0 {emf} 2.4505g)
+v1n s1n 0 sin(0 {-emf} 2.4495g)
+v2n sn s1n sin(0 {-emf} 2.4505g)
 rsp sp sp1 50
 rsn sn sn1 50
 cbp sp1 rf_p 10p
