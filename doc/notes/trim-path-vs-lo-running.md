@@ -28,7 +28,7 @@
   compression, where the aux pair's cubic no longer cancels the main pair's (the narrow
   cancellation range of the design review's W9). A higher code only lowers the gain and so
   the output swing. At -50 dBm a tone the output is 97-116 mV a tone, the trim's level, and
-  the minimum falls on code 10 with both curves within 3 dB of each other at every code
+  the minimum falls on code 10 with both curves within 4.3 dB of each other at every code
   run: the test path trims the amplifier for the die in operation.
 - Fix: none in the test path. The chain's gain against the amplifier's linear range is the
   open gain-against-linearity item (the model's whole-chain IIP3, risk 2 of the plan).
