@@ -203,7 +203,8 @@ added W1 to W9. Each is kept here as above.
        142 s with the IF amplifier extracted at a 0.5 ns step, 80 s at a 1 ns step whose
        floor (-159 dBc) and per-code IM3 (within 0.03 dB) were measured; no shared
        results, no skipped codes (design note: trim bench timing).
-     - CI's wall time, recorded in the closing record of the work.
+     - CI's wall time: 20 minutes for `.ci/run` on a clean clone on 8 cores (55 trim runs
+       with both cells extracted, three configurations, both faults).
    * - W1
      - The LO chain did not switch the core at ss_cold: lo_a swung 0.49-0.78 V and the
        pair source node 0.27-0.52 V, both pairs conducting 36 % of the time; the core
