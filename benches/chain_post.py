@@ -1,20 +1,6 @@
-"""Chain bench, after the deck: core gain and composed conversion gain.
-
-Reads, from the run folder ($SIGNOFF_DIR, else the current folder):
-  chain_tran.txt  wrdata record of the transient: time, ifd = v(if_p) - v(if_n) (the IF
-                  amplifier's inputs), rfd = v(rf_p) - v(rf_n) (the loaded RF pins);
-  chain_ac.txt    the line "ifamp_gain_db = X" that the deck's .ac wrote;
-  chain_pairs.txt wrdata record of the same transient: time, ia and ib (the channel
-                  currents of pair A, M1 + M2, and of pair B, M3 + M4).
-Prints:
-  core_gain_db  = 20 log10(A_IF(40 MHz) / 4.472 mV), A_IF over 25-75 ns (two IF cycles after
-                  one), referred to the -40 dBm tone's matched amplitude (half the source EMF),
-                  not to the loaded pin voltage (the design review's finding);
-  rf_pin_mv     = loaded pin amplitude at 2.48 GHz over the same window, for information;
-  conv_gain_db  = core_gain_db + ifamp_gain_db;
-  overlap_pct   = the share of the window in which both pairs conduct (overlap_pct below).
-Anything missing or unreadable fails (exit status 1, no figure printed).
-"""
+# ------------------------------------------------------------------
+# chain_post.py  core gain, conversion gain and pair overlap
+# ------------------------------------------------------------------
 
 import math
 import os
@@ -27,31 +13,17 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure import fourier  # noqa: E402
 
-F_IF = 40e6          # Hz, 2.48 GHz RF - 2.44 GHz LO
-F_RF = 2.48e9        # Hz, the tone
-T0, T1 = 25e-9, 75e-9  # s, two IF cycles after one
-# -40 dBm available from a 100 ohm differential source: matched amplitude
-# sqrt(2 * 100 ohm * 1e-7 W) = 4.472 mV peak differential (half the 8.944 mV source EMF).
-V_MATCHED = math.sqrt(2.0 * 100.0 * 1e-7)
-F_LO = 2.44e9        # Hz
-ON_SHARE = 0.1       # of the mean on-pair current: a pair above it conducts
-GRID_PER_POINT = 8   # uniform points per record point in the window
+F_IF = 40e6                                 # Hz, 2.48 GHz RF - 2.44 GHz LO
+F_RF = 2.48e9                               # Hz, the tone
+F_LO = 2.44e9                               # Hz
+T0, T1 = 25e-9, 75e-9                       # s, two IF cycles after one
+V_MATCHED = math.sqrt(2.0 * 100.0 * 1e-7)   # V, -40 dBm matched into 100 ohm
+ON_SHARE = 0.1                              # of the mean on-pair current
+GRID_PER_POINT = 8                          # uniform points per record point
 
 
 def overlap_pct(t, ia, ib, t_start: float, t_stop: float, f_lo: float) -> float:
-    """Share of [t_start, t_stop], in percent, in which both RF pairs conduct.
-
-    I_on is the time average of max(ia, ib) over the window; both pairs conduct where
-    min(ia, ib) > ON_SHARE x I_on. Time is weighted evenly: the record is resampled by
-    linear interpolation onto GRID_PER_POINT x (its points in the window) uniform points.
-    A switched core reads near 0 and a core that the LO only modulates reads tens of
-    percent. The LO must also alternate the pairs: the pair that carries more must change
-    2 f_lo (t_stop - t_start) times, give or take one, where a change counts once ia - ib has
-    crossed from below -ON_SHARE x I_on to above +ON_SHARE x I_on or back. Otherwise it is a
-    ValueError, since a pair held on with the other off would read 0, and a stopped LO
-    (both pairs at their tails) has no phases. Non-finite values, non-increasing time, a
-    window outside the record or no current are ValueErrors too.
-    """
+    """Share of the window, in percent, in which both RF pairs conduct."""
     t = np.asarray(t, dtype=float)
     ia = np.asarray(ia, dtype=float)
     ib = np.asarray(ib, dtype=float)
@@ -63,6 +35,8 @@ def overlap_pct(t, ia, ib, t_start: float, t_stop: float, f_lo: float) -> float:
         raise ValueError("overlap_pct: time does not increase")
     if not (t[0] <= t_start < t_stop <= t[-1]):
         raise ValueError("overlap_pct: the window is not inside the record")
+
+    # uniform grid, time weighted evenly
     points = int(np.count_nonzero((t >= t_start) & (t <= t_stop)))
     grid = np.linspace(t_start, t_stop, max(GRID_PER_POINT * points, 1024))
     a = np.interp(grid, t, ia)
@@ -71,6 +45,8 @@ def overlap_pct(t, ia, ib, t_start: float, t_stop: float, f_lo: float) -> float:
     if i_on <= 0:
         raise ValueError("overlap_pct: no pair conducts in the window")
     level = ON_SHARE * i_on
+
+    # The LO must alternate the pairs: a pair held on with the other off would read 0.
     d = a - b
     band = np.where(d > level, 1, np.where(d < -level, -1, 0))
     held = band[band != 0]
@@ -79,6 +55,7 @@ def overlap_pct(t, ia, ib, t_start: float, t_stop: float, f_lo: float) -> float:
     if abs(changes - expected) > 1.0:
         raise ValueError(f"overlap_pct: the pairs change {changes} times in the window, "
                          f"{expected:.1f} expected (the LO does not alternate them)")
+
     return 100.0 * float(np.mean(np.minimum(a, b) > level))
 
 

@@ -1,28 +1,14 @@
 Orpwell cmfb: loop gain of the core's common-mode feedback, LO frozen in each phase
-* Stability row cmfb_pm (the architecture, Benches: cmfb; the design review's R1 and R4).
-* A switching circuit has no .ac: the estimate takes the two states that the running LO
-* alternates between, as orpwell_pha and orpwell_phb wire them (the on pair's tail gate on
-* vbtail2, twice the running current; the off pair's tail gate on vss; the lobufs at their
-* self-bias point), here written out on orpwell_body so that the loop can be broken.
-* Loop break: between the error amplifier's output (vcmfb_o, with its dominant-pole cap) and
-* the gates of the CMFB load share (vcmfb), by Middlebrook's double injection:
-*   Tv = -v(driver side)/v(load side) with a series voltage injection,
-*   Ti = i(into the driver side)/i(into the load side) with a shunt current injection,
-*   T  = (Tv Ti - 1)/(Tv + Ti + 2), exact for any impedances at the break.
-* The DC loop stays closed through the 0 V injection source.
-* Printed: pm_deg (worst of the two phases), ugb_mhz (the higher), cm_pole_mhz (the lower:
-* -3 dB of the IF common-mode impedance with the load gates held at their operating point, the
-* pole R_cm x C_IF that the UGB must stay below), if_pole_mhz (the lower: -3 dB of the core's
-* differential IF node, differential AC current injected at if_p/if_n, IF amplifier connected,
-* loop closed), and each pair's tail current in each phase. The deck stops with an error and
-* prints no figure unless the two phases differ (on tail above 10 x the off tail).
-* Trim code 15 (as in the chain bench); the IF amplifier's input does not depend on it.
+* ------------------------------------------------------------------
+* cmfb.sp  common-mode loop gain and IF poles, frozen phases
+* ------------------------------------------------------------------
 .include ../spice/orpwell.spice
 .include env.spice
 
 vdd vdd 0 {vdd}
 
-* ---- loop copies, phase A (pair A on) and phase B (pair B on) ----
+* ---- loop copies, phase A and phase B ----
+* loop broken at vcmfb_o, closed at DC through vinj
 xea rfg_pa rfg_na lo_pa lo_na out_a iref_a ta0 ta1 ta2 ta3 tip_a tin_a ten_a vdd macroenv code=15
 xla rfg_pa rfg_na lo_pa lo_na out_a iref_a ta0 ta1 ta2 ta3 tip_a tin_a ten_a vdd 0 vbt2_a 0 vbt_a vbt2_a
 + ifp_a ifn_a ifp_a ifn_a cmo_a cml_a orpwell_body
@@ -39,8 +25,8 @@ iinjb 0 cmo_b dc 0 ac 0
 iifpb 0 ifp_b dc 0 ac 0
 iifnb 0 ifn_b dc 0 ac 0
 
-* ---- common-mode impedance copies: the load gates held (DC equal to the loop copy's, no AC)
-* by a controlled source, the error amplifier's own output left unloaded ----
+* ---- common-mode impedance copies, load gates held ----
+* The load gates follow the loop copy's DC through a controlled source and see no AC.
 xeza rfg_pza rfg_nza lo_pza lo_nza out_za iref_za tza0 tza1 tza2 tza3 tip_za tin_za ten_za vdd macroenv code=15
 xza rfg_pza rfg_nza lo_pza lo_nza out_za iref_za tza0 tza1 tza2 tza3 tip_za tin_za ten_za vdd 0 vbt2_za 0 vbt_za vbt2_za
 + ifp_za ifn_za ifp_za ifn_za cmo_za cml_za orpwell_body
@@ -57,7 +43,8 @@ icnzb 0 ifn_zb dc 0 ac 0
 
 .control
 option numdgt=7
-* ---- operating point: converged, the intended one, and two distinct phases ----
+
+* ---- operating point and phases ----
 op
 let ita_a = @m.xla.xcore.xmta.msky130_fd_pr__nfet_01v8[id]
 let itb_a = @m.xla.xcore.xmtb.msky130_fd_pr__nfet_01v8[id]
@@ -81,11 +68,14 @@ if (abs(cm_a - 0.9) > 0.15) | (abs(cm_b - 0.9) > 0.15) | (abs(cm_za - cm_a) > 0.
   echo "ERROR: IF common mode off its level (operating point not converged or loop stuck); no figures"
   quit 1
 end
+
 * ---- run 1: series voltage injection ----
 ac dec 40 10k 2g
 let tv_a = -v(cmo_a)/v(cml_a)
 let tv_b = -v(cmo_b)/v(cml_b)
-* ---- run 2: shunt current injection (i(vinj) flows from the load side to the driver side) ----
+
+* ---- run 2: shunt current injection ----
+* i(vinj) flows from the load side to the driver side.
 alter @vinja[acmag] = 0
 alter @vinjb[acmag] = 0
 alter @iinja[acmag] = 1
@@ -109,7 +99,7 @@ meas ac dc_gain_a_db find tdb_a at=10k
 meas ac dc_gain_b_db find tdb_b at=10k
 meas ac dc_ph_a find tph_a at=10k
 meas ac dc_ph_b find tph_b at=10k
-* negative feedback: the loop gain is positive and real at low frequency
+* negative feedback at 10 kHz
 if (abs(dc_ph_a) > 20) | (abs(dc_ph_b) > 20) | (dc_gain_a_db < 20) | (dc_gain_b_db < 20)
   echo "ERROR: loop gain not positive or too low at 10 kHz (feedback sign or bias); no figures"
   quit 1
@@ -119,7 +109,8 @@ let pm_b = 180 + ph_b
 let pm_deg = min(pm_a, pm_b)
 let ugb_mhz = max(ugb_a, ugb_b)/1e6
 print pm_a pm_b pm_deg ugb_mhz
-* ---- run 3: IF common-mode impedance (load gates held): the common-mode pole ----
+
+* ---- run 3: common-mode pole, load gates held ----
 alter @iinja[acmag] = 0
 alter @iinjb[acmag] = 0
 alter @icpza[acmag] = 0.5
@@ -139,7 +130,8 @@ let r_cm_a_kohm = 10^(zc0_a/20)/1e3
 let r_cm_b_kohm = 10^(zc0_b/20)/1e3
 let cm_pole_mhz = min(cmp_a, cmp_b)/1e6
 print r_cm_a_kohm r_cm_b_kohm cm_pole_mhz
-* ---- run 4: differential IF node, loop closed: the IF pole ----
+
+* ---- run 4: differential IF pole, loop closed ----
 alter @icpza[acmag] = 0
 alter @icnza[acmag] = 0
 alter @icpzb[acmag] = 0

@@ -1,26 +1,25 @@
-* The macro's environment, as the architecture's Interfaces give it: bench models that
-* stand outside the IP (sources, the gate inductors, the next stage's load).
+* ------------------------------------------------------------------
+* env.spice  bench models around the macro's pins
+* ------------------------------------------------------------------
 
-* RF side: 100 ohm differential source (50 ohm + 10 pF DC block per side) and the series
-* gate inductor bench model L_G + r_L per side, Q = 10 at 2.44 GHz (r_L = 2 pi f L_G / 10).
-* amp: the tone's source EMF, peak, per side (the differential EMF is 2 amp); freq: its
-* frequency; acmag: the differential AC magnitude of the EMF for .ac runs.
+* ---- RF source and gate inductors ----
+* amp: peak EMF a side; acmag: differential AC EMF
 .subckt rfenv rf_p rf_n rfg_p rfg_n amp=0 freq=2.48g acmag=0 lg=10n
+* r_L for Q = 10 at 2.44 GHz
 .param rl={2*3.14159265*2.44g*lg/10}
-vsp sp 0 dc 0 ac {acmag/2} sin(0 {amp} {freq} 0 0 0)
-vsn sn 0 dc 0 ac {acmag/2} 180 sin(0 {amp} {freq} 0 0 180)
-rsp sp sp1 50
-rsn sn sn1 50
-cbp sp1 rf_p 10p
-cbn sn1 rf_n 10p
-lgp rf_p lgp1 {lg}
+vsp sp  0      dc 0 ac {acmag/2} sin(0 {amp} {freq} 0 0 0)
+vsn sn  0      dc 0 ac {acmag/2} 180 sin(0 {amp} {freq} 0 0 180)
+rsp sp  sp1    50
+rsn sn  sn1    50
+cbp sp1 rf_p   10p
+cbn sn1 rf_n   10p
+lgp rf_p lgp1  {lg}
 rlp lgp1 rfg_p {rl}
-lgn rf_n lgn1 {lg}
+lgn rf_n lgn1  {lg}
 rln lgn1 rfg_n {rl}
 .ends rfenv
 
-* LO: a differential trapezoid at flo, 50 ps 10-90 edges (62.5 ps 0-100), 0.6 V peak to
-* peak on each side about 0 V, 50 ohm per side. To stop the LO use lostop below.
+* ---- LO running, 50 ps 10-90 edges ----
 .subckt loenv lo_p lo_n flo=2.44g
 .param tp={1/flo} tr=62.5p
 vlp lp 0 pulse(-0.3 0.3 0 {tr} {tr} {tp/2-tr} {tp})
@@ -29,23 +28,22 @@ rlp lp lo_p 50
 rln ln lo_n 50
 .ends loenv
 
-* LO stopped: both sides static at 0 V through their 50 ohm (a stopped LO on silicon). A
-* source of its own, since a pulse source of zero swing still sets breakpoints every LO
-* edge and slows a long transient to picosecond steps.
+* ---- LO stopped ----
+* No source here: a pulse source of zero swing still sets a breakpoint at every LO edge
+* and slows a long transient to picosecond steps.
 .subckt lostop lo_p lo_n
 rlp lo_p 0 50
 rln lo_n 0 50
 .ends lostop
 
-* IF output load: 2 pF || 10 kohm to vcm_load = 0.75 V, a fixed level standing for the
-* next stage's common mode (it does not follow the supply).
+* ---- IF load, fixed 0.75 V return ----
 .subckt ifload out
-vcml vcml 0 {0.75+0}
-rl out vcml 10k
-cl out vcml 2p
+vcml vcml 0   0.75
+rl   out vcml 10k
+cl   out vcml 2p
 .ends ifload
 
-* Trim code pins: static CMOS levels, 0 or vdd, through 1 kohm. code: 0 to 15.
+* ---- trim pins, CMOS levels through 1 kohm ----
 .subckt trimenv t0 t1 t2 t3 vdd code=0
 rt0 t0 b0 1k
 rt1 t1 b1 1k
@@ -57,17 +55,14 @@ eb2 b2 0 vdd 0 {floor(code/4)-2*floor(code/8)}
 eb3 b3 0 vdd 0 {floor(code/8)-2*floor(code/16)}
 .ends trimenv
 
-* IF test pins in operation: ift_p and ift_n tied to vss, test_en low through 1 kohm.
+* ---- IF test path off ----
 .subckt testoff ift_p ift_n test_en
-vtp ift_p 0 0
-vtn ift_n 0 0
+vtp ift_p   0 0
+vtn ift_n   0 0
 rte test_en 0 1k
 .ends testoff
 
-* Everything that the macro's pins see at once: iref (10 uA from vdd into the pin), the RF
-* source and gate inductors, the LO, the trim pins, the IF test pins (off) and the IF load. A bench instantiates
-* this beside the macro (orpwell, orpwell_pha or orpwell_phb) on the same nets. The LO is
-* stopped here: the benches that use it run with the LO stopped or frozen.
+* ---- every pin at once, LO stopped ----
 .subckt macroenv rfg_p rfg_n lo_p lo_n if_out iref t0 t1 t2 t3 ift_p ift_n test_en vdd
 + code=0 amp=0 acmag=0 freq=2.48g
 iref vdd iref 10u

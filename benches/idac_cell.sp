@@ -1,10 +1,11 @@
+Orpwell idac_cell: current DAC output at each of its 16 codes
 * ------------------------------------------------------------------
 * idac_cell.sp  current DAC transfer over its 16 codes
 * ------------------------------------------------------------------
 
 * ---- the DAC and its reference ----
-* The bias leaf copies a 10 uA iref into vbp_dac. The DAC output is held 0.2 V below the
-* supply, the least that the aux pair's source leaves across unit and switch.
+* The output is held 0.2 V below vdd, the least that the aux pair's source leaves across
+* unit and switch.
 .param b0=0 b1=0 b2=0 b3=0
 vdd   vdd  0    {vdd}
 iref  vdd  iref 10u

@@ -2,22 +2,19 @@ Orpwell ifamp_cell: IF amplifier gain at 10 MHz, the drawn cell alone at trim co
 * ------------------------------------------------------------------
 * ifamp_cell.sp  IF amplifier gain, drawn cell alone, code 0
 * ------------------------------------------------------------------
-* Biased by the bias leaf from a 10 uA iref; auxs open (the DAC at code 0).
-* Source: the core's IF impedance, 2 kohm of res_high_po a side about 1.0 V.
-* Load: 2 pF || 10 kohm to a fixed 0.75 V.
 
-* ---- supply and bias ----
+* ---- supply and bias, auxs open ----
 vdd vdd 0 dc {vdd}
 iref vdd iref 10u
 xbias iref vbtail vbtail2 vbrf vcmref vbload vbn vbcas vbmain vbaux vbp_dac vdd 0 bias
 
-* ---- IF source, 2 kohm a side ----
+* ---- IF source, 2 kohm a side about 1.0 V ----
 vsp sp 0 dc 1.0 ac 0.5
 vsn sn 0 dc 1.0 ac 0.5 180
 xrsp sp in_p 0 sky130_fd_pr__res_high_po_1p41 W=1.41 L=7.7 mult=1 m=1
 xrsn sn in_n 0 sky130_fd_pr__res_high_po_1p41 W=1.41 L=7.7 mult=1 m=1
 
-* ---- amplifier and load ----
+* ---- amplifier and load, 2 pF || 10 kohm to 0.75 V ----
 xamp in_p in_n out auxs vbn vbcas vbmain vbaux vdd 0 ifamp
 vcml vcml 0 0.75
 rl out vcml 10k
@@ -26,12 +23,14 @@ cl out vcml 2p
 iout 0 out dc 0 ac 0
 
 .control
+* ---- operating point ----
 op
 * No figure unless out sits inside its swing: a lost bias would otherwise pass as a low gain.
 let out_v = v(out)
 print out_v
 if (out_v < 0.45) | (out_v > 1.05)
   echo "ERROR: ifamp_cell has no valid operating point (out outside 0.45-1.05 V)"
+  quit 1
 else
   * gain at 10 MHz, differential input at the pins
   ac lin 1 10meg 10meg

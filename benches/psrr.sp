@@ -1,17 +1,13 @@
 Orpwell psrr: VDD to IF output, an .ac estimate with the LO frozen in each phase
-* Supply rejection row: VDD to if_out at most -20 dB from 100 kHz to 10 MHz, worst over
-* both frozen LO phases. A switching circuit has no .ac; the estimate takes the two states
-* that the running LO alternates between (orpwell_pha, orpwell_phb: the on pair's tail at
-* twice the running current, the off pair's tail off) and keeps the worse. The lobufs sit
-* at their self-bias point in this estimate.
-* The trim code is left open by the specification, so both ends of its range are run
-* (code 0 and code 15) and the worst is kept.
-* The IF load returns to a fixed 0.75 V (the next stage's common mode), not to VDD.
+* ------------------------------------------------------------------
+* psrr.sp  supply to IF output, both frozen LO phases
+* ------------------------------------------------------------------
 .include ../spice/orpwell.spice
 .include env.spice
 
 vdd vdd 0 dc {vdd} ac 1
 
+* ---- phase A and B at codes 0 and 15 ----
 xea0 rfg_pa0 rfg_na0 lo_pa0 lo_na0 out_a0 iref_a0 ta0_0 ta0_1 ta0_2 ta0_3 tip_a0 tin_a0 ten_a0 vdd macroenv code=0
 xa0 rfg_pa0 rfg_na0 lo_pa0 lo_na0 out_a0 iref_a0 ta0_0 ta0_1 ta0_2 ta0_3 tip_a0 tin_a0 ten_a0 vdd 0 orpwell_pha
 xeb0 rfg_pb0 rfg_nb0 lo_pb0 lo_nb0 out_b0 iref_b0 tb0_0 tb0_1 tb0_2 tb0_3 tip_b0 tin_b0 ten_b0 vdd macroenv code=0
@@ -22,9 +18,8 @@ xeb15 rfg_pb15 rfg_nb15 lo_pb15 lo_nb15 out_b15 iref_b15 tb15_0 tb15_1 tb15_2 tb
 xb15 rfg_pb15 rfg_nb15 lo_pb15 lo_nb15 out_b15 iref_b15 tb15_0 tb15_1 tb15_2 tb15_3 tip_b15 tin_b15 ten_b15 vdd 0 orpwell_phb
 
 .control
+* ---- operating point of each copy ----
 op
-* Operating point: the IF common mode must sit on its reference (CMFB closed) and the IF
-* output inside its swing in every copy; otherwise the point is not a real one.
 let cmerr = abs(v(xa0.xm.cm) - v(xa0.xm.vcmref))
 if (cmerr > 0.05) | (v(out_a0) < 0.45) | (v(out_a0) > 1.05)
   echo "ERROR: psrr copy a0 has no valid operating point (cm off its reference, or if_out outside its swing)"
@@ -45,8 +40,9 @@ if (cmerr > 0.05) | (v(out_b15) < 0.45) | (v(out_b15) > 1.05)
   echo "ERROR: psrr copy b15 has no valid operating point (cm off its reference, or if_out outside its swing)"
   quit 1
 end
-* Design review R1: the frozen phases must differ. Tail currents of both pairs in each
-* phase (the off pair has no other DC path, so its tail current is the pair's).
+
+* ---- tail currents in each phase ----
+* The off pair has no other DC path, so its tail current is the pair's.
 let ia_pha = @m.xa0.xm.xcore.xmta.msky130_fd_pr__nfet_01v8[id]
 let ib_pha = @m.xa0.xm.xcore.xmtb.msky130_fd_pr__nfet_01v8[id]
 let ia_phb = @m.xb0.xm.xcore.xmta.msky130_fd_pr__nfet_01v8[id]
@@ -56,11 +52,13 @@ let tail_b_pha_ua = ib_pha * 1e6
 let tail_a_phb_ua = ia_phb * 1e6
 let tail_b_phb_ua = ib_phb * 1e6
 print tail_a_pha_ua tail_b_pha_ua tail_a_phb_ua tail_b_phb_ua
-* No figure unless the phases differ: each on tail above 10 x the off tail.
+* phases must differ
 if (tail_a_pha_ua < 10 * abs(tail_b_pha_ua) + 1) | (tail_b_phb_ua < 10 * abs(tail_a_phb_ua) + 1)
   echo "ERROR: the two frozen phases do not differ (tail currents above); no figures"
   quit 1
 end
+
+* ---- .ac from vdd, worst copy ----
 ac dec 20 100k 10meg
 meas ac psrr_a0 max vdb(out_a0) from=100k to=10meg
 meas ac psrr_b0 max vdb(out_b0) from=100k to=10meg

@@ -2,18 +2,16 @@ Orpwell startup: supply ramp 0 to vdd in 1 us, LO stopped, every node from 0 V
 * ------------------------------------------------------------------
 * startup.sp  start-up from a supply ramp, against the operating point
 * ------------------------------------------------------------------
-* The IF common mode (cm) and if_out must settle within 10 mV (startup_post.py). The
-* settled state must also be the operating point: a circuit that starts into a wrong state
-* settles too, so every bias level and self-biased node at the end of the record is
-* compared with the .op of the same circuit, and the deck fails on a difference.
 .include ../spice/orpwell.spice
 .include env.spice
 
+* ---- supply ramp and the macro ----
 * DC value for the .op, the ramp for the transient
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 xenv rfg_p rfg_n lo_p lo_n if_out iref t0 t1 t2 t3 tip_out tin_out ten_out vdd macroenv code=0
 xdut rfg_p rfg_n lo_p lo_n if_out iref t0 t1 t2 t3 tip_out tin_out ten_out vdd 0 orpwell
 
+* ---- bias levels and self-biased nodes ----
 .save v(if_out) v(xdut.xm.cm) v(vdd)
 .save v(xdut.vbtail) v(xdut.vbtail2) v(xdut.xm.vbrf) v(xdut.xm.vcmref) v(xdut.xm.vbload)
 .save v(xdut.xm.vbn) v(xdut.xm.vbcas) v(xdut.xm.vbmain) v(xdut.xm.vbaux) v(xdut.xm.vbp_dac)
@@ -47,6 +45,8 @@ end
 let op_diff_mv = 1000 * vecmax(abs(vend - op1.vop))
 print op_diff_mv
 wrdata startup.txt v(xdut.xm.cm) v(if_out)
+
+* A wrong state settles too: the end of the record must be the operating point.
 if op_diff_mv > 10
   echo "ERROR: the settled state differs from the operating point by more than 10 mV"
   quit 1

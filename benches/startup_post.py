@@ -1,9 +1,6 @@
-"""Start-up bench, after the deck: settle_us from the record that startup.sp wrote.
-
-Prints settle_us, the later of the two nodes' settling times (the IF common mode, cm, and
-the IF output) into a 10 mV band about their final values, in microseconds from the start of
-the supply ramp; and each node's own time. Any unreadable record or unsettled node fails.
-"""
+# ------------------------------------------------------------------
+# startup_post.py  settling times from the start-up record
+# ------------------------------------------------------------------
 
 import os
 import sys
@@ -14,7 +11,7 @@ from measure.fourier import load_wrdata  # noqa: E402
 from measure.settle import settle_time  # noqa: E402
 
 BAND = 0.010   # V, the row's 10 mV
-HOLD = 10e-6   # s, the last stretch of the 40 us record that must be settled
+HOLD = 10e-6   # s, last stretch that must be settled
 
 
 def main():

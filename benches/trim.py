@@ -21,19 +21,16 @@ from measure import fourier  # noqa: E402
 TEMPLATE = ROOT / "benches" / "trim" / "trim.sp"
 
 # ---- test conditions ----
-F1, F2, F_AC = 9.5e6, 10.5e6, 10e6
-V_TONE = 0.1            # each output tone, V peak
+F1, F2 = 9.5e6, 10.5e6
+V_TONE = 0.1                     # V peak, each output tone
 TRIM_VDD, TRIM_TEMP = 1.5, 25.0
 NCODES = 16
 
 # ---- transient ----
-# The input coupling of the IF amplifier (Rb Cc about 0.25 us) settles in T_SETTLE; the
-# window is one common period of the tones. T_MAX from the measured floor (design note:
-# trim bench timing).
-T_SETTLE = 1.5e-6
-T_WINDOW = 2.0e-6
+T_SETTLE = 1.5e-6                # s, six input coupling time constants (Rb Cc)
+T_WINDOW = 2.0e-6                # s, one common period of the tones
 T_STEP = 1.0e-9
-T_MAX = 1.0e-9
+T_MAX = 1.0e-9                   # s, from the measured floor (design note: trim bench timing)
 
 # ---- probes (instance xm is the die, xm.xm its body) ----
 BODY = "xm.xm"
@@ -42,7 +39,7 @@ OP_NODES = ["v(vdd)", "v(out)", f"v({BODY}.auxs)", f"v({BODY}.xifamp.a1)",
             f"v({BODY}.vbaux)", f"v({BODY}.vbp_dac)", f"v({BODY}.vbmain)", f"v({BODY}.vbcas)",
             f"v({BODY}.cm)", "v(xm.if_p)", "v(xm.if_n)", "i(vsup)"]
 
-# Lines of an ngspice log that void a run.
+# ngspice log lines that void a run
 BAD = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
                  r"gmin stepping failed|source stepping failed|iteration limit|singular matrix|"
                  r"no such (command|vector|variable)|is not available|unable to open|"

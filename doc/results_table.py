@@ -1,9 +1,6 @@
 # ------------------------------------------------------------------
 # results_table.py  README results tables from the last sign-off runs
 # ------------------------------------------------------------------
-# Generated file: the README's results block is written by this script from the tables
-# that `signoff run` leaves in build/signoff/NAME/spec/table.md. Run it after `make signoff`
-# and commit both.
 
 import re
 import sys
@@ -29,6 +26,7 @@ CONFIGS = [
 ]
 
 
+# rewrite the README's block between the markers
 def main():
     text = README.read_text()
     if START not in text or END not in text:
@@ -44,6 +42,7 @@ def main():
             sys.exit(f"results_table: {table} is not the table that signoff writes")
         block += [words, "", rows, ""]
     block.append(END)
+
     README.write_text(re.sub(re.escape(START) + r".*?" + re.escape(END),
                              lambda _: "\n".join(block), text, flags=re.S))
 

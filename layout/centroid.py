@@ -15,9 +15,8 @@ import klayout.db as db
 USAGE = "usage: centroid.py GDS CELL"
 
 # ---- matched groups of each drawn cell ----
-# Every unit of a group is an instance of a subcell named CELL_GROUP_MEMBER. A member's
-# centroid is the mean of its instances' bounding-box centres in the top cell; the members
-# other than the dummies must share one centroid.
+# Every unit is an instance of a cell named CELL_GROUP_MEMBER, and every member but the
+# dummies must share one centroid (the mean of its instances' centres).
 GROUPS = {
     "idac": {
         "dac": ("b0", "b1", "b2", "b3", "dummy"),
@@ -30,11 +29,8 @@ GROUPS = {
 }
 DUMMY = "dummy"
 
-# A common-centroid placement puts every member's mean on the same point, exactly up to the
-# 5 nm grid and the rounding of a mean (under 1 nm). One of the 16 MSB half units of the DAC
-# moved by one pitch (4.3 um) shifts its member's centroid by 269 nm, and a unit of any
-# smaller member shifts it further, so 10 nm holds a correct layout and catches that move
-# more than twenty times over.
+# A correct placement is exact to the 5 nm grid, while one of the DAC's 16 MSB half units
+# moved one pitch (4.3 um) shifts its bit's centroid by 269 nm.
 TOLERANCE_UM = 0.010
 
 

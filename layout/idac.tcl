@@ -64,11 +64,9 @@ proc place {cell inst x y} {
 }
 
 # ---- unit cells ----
-# Half unit: two lvt W=8.6 L=1 in series, the upper (source on vdd) left of the lower.
-# Local terminals about the pair's centre, devices at x = -/+ unit_dx:
-#   upper source m1 x -1.71..-1.48, lower drain m1 x 1.48..1.71, both y -4.48..4.12
-#   middle node m1 x -0.42..0.42 (upper drain to lower source), y -4.48..4.12
-#   gate bar m1 x -1.43..1.43, y 4.325..4.555
+# Half unit: two lvt 8.6/1 in series, the upper (source on vdd) on the left. Its m1
+# terminals about the pair's centre: upper source x -1.71..-1.48, lower drain x 1.48..1.71,
+# middle node x -0.42..0.42 (all y -4.48..4.12), gate bar x -1.43..1.43 at y 4.325..4.555.
 set unit_dx 0.95
 device_cell idac_unit_device sky130_fd_pr__pfet_01v8_lvt w 8.6 l 1 nf 1 \
     guard 0 topc 1 botc 0 full_metal 1
@@ -87,8 +85,7 @@ rect metal1 [expr {-0.76 - $unit_dx}] 4.05 [expr {-0.40 - $unit_dx}] 4.555
 rect metal1 [expr {-0.775 - $unit_dx}] -1.68 [expr {0.775 + $unit_dx}] -1.32
 
 # ---- switch and inverter cells ----
-# Switch W in step with the bit weight, gate contact on top; inverter devices with the gate
-# contact below. Each has its own guard ring, tied through the m1 bar on its left.
+# switch W in step with the bit weight, each cell in its own guard ring
 foreach k {0 1 2 3} {
     device_cell idac_switch$k sky130_fd_pr__pfet_01v8 w [expr {1 << $k}] l 0.15 nf 1 \
         guard 1 topc 1 botc 0 full_metal 1 viagl 100
@@ -119,7 +116,7 @@ set rows {
 set nrows [llength $rows]
 set ncols [llength [lindex $rows 0]]
 
-# m2 tracks of a row, offsets from the unit's centre
+# m2 tracks of a row, from the unit's centre
 set track(vdd)     -1.5
 set track(u0)      -0.88
 set track(u1)      -0.26
@@ -195,10 +192,11 @@ rect metal1 [expr {$ring_left - 0.115}] [expr {$ring_bottom + 0.24}] \
             [expr {$ring_left + 0.115}] [expr {$ring_top - 0.24}]
 
 # ---- switch row below the array ----
-# Guard rings stand on y = 0. Above the row: sw (local), vdd, vss; below: auxs, trim
-# (local), u0..u3. Local terminals of these L=0.15 devices: source m1 x -0.335..-0.105,
-# drain m1 x 0.105..0.335 over the diffusion, gate m1 x -0.145..0.145 just past it, guard
-# ring m1 x -0.905..-0.675. A pfet's ring reaches W/2 + 0.74 from its centre.
+# Guard rings stand on y = 0. m1 terminals of the L=0.15 devices: source x -0.335..-0.105,
+# drain x 0.105..0.335, gate x -0.145..0.145 past the diffusion, ring x -0.905..-0.675. A
+# pfet's ring reaches W/2 + 0.74 from its centre.
+
+# m2 tracks above the row and below it
 set level(sw)   10.1
 set level(vdd)  10.9
 set level(vss)  11.7

@@ -6,10 +6,9 @@
 # drawing helpers
 # ------------------------------------------------------------------
 # Coordinates in um, cell axis at x = 0. Wires land where the kit's generator
-# puts a device's terminals: for fingers of length l, drain and source stripes
-# at (k - nf/2)(l + 0.29) from the device centre, gate pads 0.16 um beyond the
-# diffusion, guard ring bars 0.34 um outside it. A generator that moves them
-# breaks the match, which LVS reports. Units of a row share their ring bars.
+# puts the terminals (stripes at (k - nf/2)(l + 0.29) from a device's centre,
+# gate pads 0.16 um past the diffusion, ring bars 0.34 um outside it, shared by
+# a row's units), so a generator that moves them fails LVS.
 proc grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -82,9 +81,8 @@ proc device {gen args} {
 # ------------------------------------------------------------------
 # unit cells of the matched groups
 # ------------------------------------------------------------------
-# One cell per group member (ifamp_<group>_<member>); p and n members of a
-# group hold the same device, so their instances' centres are their places.
-# A dummy ties gate, drain and source to its guard ring (the well's supply).
+# The centroid check finds each member by its cell name, ifamp_GROUP_MEMBER.
+# A dummy ties gate, drain and source to its guard ring.
 proc unitcell {name dev {tie {}} {pad {}}} {
     load $name
     box values 0 0 0 0

@@ -1,12 +1,11 @@
-"""Orpwell measurement code: Fourier amplitude and two-tone IM3 of ngspice records.
-
-The names are loaded from measure.fourier on first use, so that
-`python3 -m measure.fourier ...` runs the module only once.
-"""
+# ------------------------------------------------------------------
+# __init__.py  measurement code of the benches
+# ------------------------------------------------------------------
 
 __all__ = ["db", "im3_dbc", "load_wrdata", "tone", "tones"]
 
 
+# Load measure.fourier on first use, so that `python3 -m measure.fourier` runs it once.
 def __getattr__(name):
     if name in __all__:
         from . import fourier

@@ -1,42 +1,6 @@
-"""Fourier measurements on ngspice transient records: one tone's amplitude and two-tone IM3.
-
-Product measurement code of the trim bench (the architecture, Benches: trim). numpy only.
-
-    load_wrdata(path)                      -> {name: float array}, from `wrdata` with
-                                              `set wr_singlescale` and `set wr_vecnames`
-    tone(t, y, freq, t_start, t_stop)      -> peak amplitude of y at freq over the window
-    im3_dbc(t, y, f1, f2, t_start, t_stop) -> 20 log10(max(A(2f1-f2), A(2f2-f1)) / min(A(f1), A(f2)))
-    db(x)                                  -> 20 log10(x)
-
-Method (tone):
-  1. The window [t_start, t_stop] must hold a whole number k of periods of freq
-     (|freq*(t_stop-t_start) - k| <= 1e-6 * k, k >= 1), so the tone falls on a DFT bin and
-     a steady signal leaks nothing into other whole-period bins.
-  2. ngspice's time points are not uniform. y is resampled by linear interpolation onto
-     N uniform points t0 + n*T/N, n = 0..N-1 (T = t_stop - t_start), with the grid size rule
-         N = max(8 * (number of record points in the window), 64 * k_max, 1024)
-     where k_max is the number of periods of the highest frequency measured on that record.
-     N is far above the record's own density, so the resampled grid adds no error of its
-     own beyond the piecewise-linear interpolant it samples (the aliasing of the
-     interpolant's corners is spread over N bins).
-  3. A single-bin DFT: A = |(2/N) * sum_n y_n exp(-j 2 pi k n / N)|.
-
-Accuracy of the linear interpolant: it attenuates a tone by about (w h)^2 / 12 (w = 2 pi f,
-h the local record step). The record's largest step inside the window must therefore be at
-most 1/MIN_POINTS_PER_PERIOD of the shortest period measured; at 32 points a period the
-worst attenuation is (2 pi / 32)^2 / 12 = 0.32 % (0.028 dB), and IM3, a ratio of
-neighbouring frequencies, moves far less. A record step that varies with the signal
-modulates that attenuation and can make sidebands at the IM3 frequencies: the bench sets its
-time step from a measured floor (the architecture, Benches: trim), not from this rule alone.
-
-Numerical floor (IM3 of a linear two-tone record, 0.1 V at 9.5 and 10.5 MHz, window 1-3 us,
-values rounded to the 9 digits wrdata writes; synthetic records, no circuit), from the tests
-in tests/test_fourier.py (test_floor_*), run with pytest on numpy 2.4:
-    random steps, largest 0.05 ns (the code's own floor)          -174 dBc
-    random steps, largest 1 ns (a transient's grid)                 -106 dBc
-    steps locked to the 1 MHz envelope, 0.25 to 1 ns (worst case)   -83 dBc
-The worst case scales as the square of the largest step (about 12 dB per halving).
-"""
+# ------------------------------------------------------------------
+# fourier.py  tone amplitude and two-tone IM3 of ngspice records
+# ------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -46,18 +10,17 @@ import sys
 
 import numpy as np
 
-#: Every step of the record inside the window is at most this fraction of the shortest period.
-MIN_POINTS_PER_PERIOD = 32
-#: Relative tolerance on the whole number of periods in a window.
-PERIOD_RTOL = 1e-6
-#: Grid size rule (see the module text).
-GRID_PER_POINT = 8
-GRID_PER_PERIOD = 64
+MIN_POINTS_PER_PERIOD = 32   # record steps a period, at least
+PERIOD_RTOL = 1e-6           # whole number of periods in a window
+
+# ---- resampled grid size ----
+GRID_PER_POINT = 8           # per record point in the window
+GRID_PER_PERIOD = 64         # per period of the highest tone
 GRID_MIN = 1024
 
 
 def db(x: float) -> float:
-    """20 log10(x) of a positive amplitude ratio; ValueError for x <= 0 or not finite."""
+    """20 log10(x) of a positive finite amplitude ratio."""
     x = float(x)
     if not math.isfinite(x) or x <= 0.0:
         raise ValueError(f"db: need a positive finite ratio, got {x!r}")
@@ -69,17 +32,7 @@ def db(x: float) -> float:
 # ---------------------------------------------------------------------------------------
 
 def load_wrdata(path) -> dict[str, np.ndarray]:
-    """Read a file written by ngspice `wrdata FILE vec1 vec2 ...` under `set wr_singlescale`
-    and `set wr_vecnames` (ngspice 45): one header line of names, the scale first ("time"),
-    then one row of whitespace-separated numbers per point.
-
-    Returns {name: float64 array}, in file order, the scale included under its own name.
-    Raises ValueError for: a missing or empty file, a header with no names or a numeric
-    header (file written without wr_vecnames), repeated names, a complex-valued file
-    (ngspice writes a complex vector as two columns under the same name, e.g. from .ac),
-    a row with the wrong number of fields, a field that is not a finite real number, fewer
-    than two rows, or a scale that is not strictly increasing.
-    """
+    """{name: array} in file order from `wrdata` under wr_singlescale and wr_vecnames."""
     path = os.fspath(path)
     if not os.path.isfile(path):
         raise ValueError(f"wrdata file {path!r}: no such file")
@@ -94,6 +47,7 @@ def load_wrdata(path) -> dict[str, np.ndarray]:
         raise ValueError(
             f"wrdata file {path!r}: header line {lines[0].strip()!r} is numeric; "
             "write the file with `set wr_vecnames`")
+    # ngspice writes a complex vector as two columns of one name.
     for i in range(1, len(names)):
         if names[i] == names[i - 1]:
             raise ValueError(
@@ -181,12 +135,14 @@ def _window(t, y, t_start, t_stop, f_max, cycles_max):
     t_stop = float(t_stop)
     if not (math.isfinite(t_start) and math.isfinite(t_stop)) or t_stop <= t_start:
         raise ValueError(f"window {t_start!r}..{t_stop!r}: need t_start < t_stop, finite")
+
+    # window inside the record
     span = t[-1] - t[0]
     eps = 1e-9 * span
     if t_start < t[0] - eps or t_stop > t[-1] + eps:
         raise ValueError(f"window {t_start!r}..{t_stop!r} s lies outside the record "
                          f"{t[0]!r}..{t[-1]!r} s")
-    # Steps that touch the window (including the ones straddling its edges).
+    # steps touching the window, edges included
     i0 = max(int(np.searchsorted(t, t_start, side="right")) - 1, 0)
     i1 = min(int(np.searchsorted(t, t_stop, side="left")), t.size - 1)
     steps = np.diff(t[i0:i1 + 1])
@@ -196,6 +152,8 @@ def _window(t, y, t_start, t_stop, f_max, cycles_max):
         raise ValueError(f"record too coarse: largest step {h_max:.4g} s in the window is more "
                          f"than 1/{MIN_POINTS_PER_PERIOD} of the period {period:.4g} s "
                          f"of {f_max:.6g} Hz")
+
+    # uniform grid, end excluded
     n_in = i1 - i0 + 1
     n = max(GRID_PER_POINT * n_in, GRID_PER_PERIOD * cycles_max, GRID_MIN)
     tu = t_start + (t_stop - t_start) * (np.arange(n) / n)
@@ -211,11 +169,7 @@ def _bin_amplitude(yu: np.ndarray, k: int) -> float:
 
 
 def tone(t, y, freq, t_start, t_stop) -> float:
-    """Peak amplitude (units of y) of the component of y at freq over [t_start, t_stop].
-
-    The window must hold a whole number of periods of freq (relative tolerance 1e-6) and lie
-    inside the record; every record step in it must be at most 1/32 of the period; no NaN.
-    """
+    """Peak amplitude of the component of y at freq over [t_start, t_stop]."""
     t, y = _check_record(t, y)
     freq = float(freq)
     k = _cycles(freq, float(t_start), float(t_stop))
@@ -235,10 +189,7 @@ def tones(t, y, freqs, t_start, t_stop) -> list[float]:
 
 
 def im3_dbc(t, y, f1, f2, t_start, t_stop) -> float:
-    """Two-tone IM3 in dBc (the architecture, Benches):
-        20 log10( max(A(2 f1 - f2), A(2 f2 - f1)) / min(A(f1), A(f2)) ).
-    f1 != f2, both > 0, and both products above 0 Hz (the higher tone below twice the
-    lower). The window must hold a whole number of periods of all four frequencies."""
+    """20 log10(max(A(2 f1 - f2), A(2 f2 - f1)) / min(A(f1), A(f2))), in dBc."""
     f1 = float(f1)
     f2 = float(f2)
     if not (math.isfinite(f1) and math.isfinite(f2) and f1 > 0.0 and f2 > 0.0):

@@ -3,10 +3,8 @@
 * ------------------------------------------------------------------
 
 * ---- body: the seven leaves and their joins ----
-* tail_a, tail_b: the two RF tail gates; vbtail, vbtail2 come out so that the levels below
-* choose what drives them. if_p, if_n are the core's IF nodes and amp_p, amp_n the IF
-* amplifier's inputs; vcmfb_o is the CMFB amplifier's output and vcmfb the load gates. The
-* levels below join each pair; a bench may break a join (0 V source or loop injection).
+* The levels below join tail_a and tail_b to a bias, if_p and if_n to amp_p and amp_n, and
+* vcmfb_o to vcmfb. A bench may break a join with a 0 V source or a loop injection.
 .subckt orpwell_body rfg_p rfg_n lo_p lo_n if_out iref trim0 trim1 trim2 trim3
 + ift_p ift_n test_en vdd vss
 + tail_a tail_b vbtail vbtail2 if_p if_n amp_p amp_n vcmfb_o vcmfb
@@ -20,18 +18,16 @@ xifamp  amp_p amp_n if_out auxs vbn vbcas vbmain vbaux vdd vss ifamp
 xidac   trim0 trim1 trim2 trim3 vbp_dac auxs vdd vss idac
 .ends orpwell_body
 
-* ---- the macro ----
-* Both tails run on vbtail; vbtail2 is left to the bias leaf alone.
+* ---- the macro, both tails on vbtail ----
 .subckt orpwell rfg_p rfg_n lo_p lo_n if_out iref trim0 trim1 trim2 trim3
 + ift_p ift_n test_en vdd vss
 xm rfg_p rfg_n lo_p lo_n if_out iref trim0 trim1 trim2 trim3 ift_p ift_n test_en vdd vss
 + vbtail vbtail vbtail vbtail2 if_p if_n if_p if_n vcmfb vcmfb orpwell_body
 .ends orpwell
 
-* ---- LO frozen in one phase (psrr, cmfb and noise estimates) ----
-* A coupling capacitor passes no DC, so a static LO level cannot choose a phase: the phase
-* is set at the tails. The on pair's tail gate takes vbtail2 (twice the running current,
-* which that pair carries while the LO holds it on); the off pair's sits on vss.
+* ---- LO frozen in one phase ----
+* A coupling capacitor passes no DC, so a static LO level cannot choose a phase. The on
+* pair's tail takes vbtail2 (twice the running current) and the off pair's sits on vss.
 .subckt orpwell_pha rfg_p rfg_n lo_p lo_n if_out iref trim0 trim1 trim2 trim3
 + ift_p ift_n test_en vdd vss
 xm rfg_p rfg_n lo_p lo_n if_out iref trim0 trim1 trim2 trim3 ift_p ift_n test_en vdd vss

@@ -1,4 +1,6 @@
-"""Make the repository's packages (measure) importable however pytest is started."""
+# ------------------------------------------------------------------
+# conftest.py  the repository's packages on the import path
+# ------------------------------------------------------------------
 
 import os
 import sys

@@ -1,5 +1,6 @@
-"""Short tests of measure.fourier: signals with known answers, both orders of every worst or
-best that it picks, and missing or garbled inputs that must fail."""
+# ------------------------------------------------------------------
+# test_fourier.py  tone, IM3 and record reader on known signals
+# ------------------------------------------------------------------
 
 import math
 import os
@@ -12,15 +13,14 @@ from measure.fourier import db, im3_dbc, load_wrdata, tone, tones
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
-F1, F2 = 9.5e6, 10.5e6            # the specification's IM3 tones
+F1, F2 = 9.5e6, 10.5e6            # the IM3 test tones
 FL, FH = 2 * F1 - F2, 2 * F2 - F1  # 8.5 and 11.5 MHz
 W0, W1 = 1e-6, 3e-6                # 2 us: 19, 21, 17 and 23 periods
 TWO_PI = 2 * math.pi
 
 
 def ngspice_like_grid(t_end, h_max, seed, h_min_frac=0.1):
-    """Non-uniform time points like a transient's: random steps in [h_min_frac, 1] x h_max,
-    with runs of short steps (as after a breakpoint), fixed seed."""
+    """Random steps in [h_min_frac, 1] x h_max with short runs, as a transient's."""
     rng = np.random.default_rng(seed)
     n = int(3 * t_end / h_max) + 10
     h = rng.uniform(h_min_frac, 1.0, n) * h_max
@@ -44,7 +44,7 @@ def grid():
     return ngspice_like_grid(3.2e-6, 1e-9, seed=7)
 
 
-# ------------------------------------------------------------------ im3_dbc: known answers
+# ---- im3_dbc: known answers ----
 
 @pytest.mark.parametrize("pl, ph", [(1e-3, 3e-4), (3e-4, 1e-3)],
                          ids=["larger_at_8.5MHz", "larger_at_11.5MHz"])
@@ -70,7 +70,7 @@ def test_im3_tone_order_in_call_does_not_matter(grid):
 
 
 def test_im3_other_window_and_level(grid):
-    # -50 dBc at the specification's limit, over another whole 0.5 MHz period (2 us).
+    # -50 dBc, the IM3 limit, over another whole 0.5 MHz period (2 us)
     y = two_tone(grid, 0.1, 0.1, 10 ** (-50 / 20) * 0.1, 1e-5)
     assert im3_dbc(grid, y, F1, F2, 0.2e-6, 2.2e-6) == pytest.approx(-50.0, abs=0.05)
 
@@ -84,7 +84,7 @@ def test_im3_products_only_in_window(grid):
     assert im3_dbc(grid, y, F1, F2, 0.0, 2e-6) == pytest.approx(db(0.5e-2 / 0.1), abs=0.1)
 
 
-# ------------------------------------------------------------------ im3_dbc: refusals
+# ---- im3_dbc: refusals ----
 
 def test_im3_refuses_bad_tones(grid):
     y = two_tone(grid, 0.1, 0.1, 1e-3, 1e-3)
@@ -109,7 +109,7 @@ def test_im3_window_must_hold_whole_common_periods(grid):
     im3_dbc(grid, y, F1, F2, W0, W0 + 2e-6 * (1 + 1e-8))
 
 
-# ------------------------------------------------------------------ tone: known answers
+# ---- tone: known answers ----
 
 def test_tone_known_amplitude_phase_dc_nonuniform(grid):
     y = 0.9 + 0.37 * np.cos(TWO_PI * 7e6 * grid + 1.1)
@@ -141,7 +141,7 @@ def test_tones_matches_tone(grid):
     assert many == pytest.approx([0.1, 0.2, 1e-3, 3e-4], rel=2e-3)
 
 
-# ------------------------------------------------------------------ tone: refusals
+# ---- tone: refusals ----
 
 def test_tone_refusals(grid):
     y = 0.1 * np.sin(TWO_PI * 10e6 * grid)
@@ -194,27 +194,24 @@ def test_db():
             db(bad)
 
 
-# ------------------------------------------------------------------ numerical floor
+# ---- numerical floor ----
 
 def _floor_of(t, name):
-    """IM3 of a linear two-tone record (no products) on the grid t, values as wrdata writes them."""
+    """IM3 of a linear two-tone record on the grid t, values as wrdata writes them."""
     floor = im3_dbc(t, as_written(two_tone(t, 0.1, 0.1, 0.0, 0.0)), F1, F2, W0, W1)
     print(f"{name} = {floor:.1f}")
     return floor
 
 
 def test_floor_linear_two_tone_transient_grid():
-    """A linear two-tone record (no products) on a transient-like grid of 1 ns largest step,
-    values rounded as wrdata writes them: the measured IM3 is the floor, <= -80 dBc."""
+    """Floor on a transient-like grid of 1 ns largest step."""
     t = ngspice_like_grid(3.2e-6, 1e-9, seed=11)
     assert _floor_of(t, "floor_random_1ns_dbc") <= -80.0
 
 
 def test_floor_step_locked_to_envelope():
-    """Worst case for the linear interpolant: the step follows the two-tone envelope
-    (1 MHz beat), short at its peaks and long at its nulls, from 0.25 to 1 ns. The
-    interpolant's loss, (w h)^2 / 12, is then modulated at the beat and makes sidebands
-    exactly at 8.5 and 11.5 MHz; they scale as h^2. At 1 ns they stay under -80 dBc."""
+    """Floor with the step locked to the 1 MHz envelope, 0.25 to 1 ns."""
+    # The interpolant's loss is then modulated at the beat, with sidebands at 8.5 and 11.5 MHz.
     h_max = 1e-9
     ts = [0.0]
     while ts[-1] < 3.2e-6:
@@ -224,13 +221,12 @@ def test_floor_step_locked_to_envelope():
 
 
 def test_floor_of_the_code_itself():
-    """The code's own floor: fine random grid (largest step 0.05 ns), values as wrdata
-    writes them."""
+    """The code's own floor, on a random grid of 0.05 ns largest step."""
     t = ngspice_like_grid(3.2e-6, 0.05e-9, seed=3)
     assert _floor_of(t, "floor_code_dbc") <= -140.0
 
 
-# ------------------------------------------------------------------ load_wrdata
+# ---- load_wrdata ----
 
 def test_load_real_ngspice_sample_and_known_answer():
     d = load_wrdata(os.path.join(CASES, "ngspice_tran.txt"))

@@ -1,4 +1,6 @@
-"""Tests of measure.settle on records with a known answer, in both directions, and bad input."""
+# ------------------------------------------------------------------
+# test_settle.py  settling time on records of known answer
+# ------------------------------------------------------------------
 
 import numpy as np
 import pytest

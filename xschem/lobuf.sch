@@ -13,7 +13,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RRN W=0.35 L=80 model=res_high_po
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {RRN N reference, about 73 kohm: 7-12.5 uA into MNR over the corners; a resistor, not a trip point, sets the first stage's current} 40 40 0 0 0.2 0.2 {}
+T {RRN: W=0.35 L=80, about 73 kohm: a resistor, not a trip point, sets MNR's 7-12.5 uA} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MNR L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -23,16 +23,16 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l4 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l5 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l7 sig_type=std_logic lab=vss}
-T {MNR N replica, 2/0.15: puts MN1 and MN2 near 5.5 uA/um at tt (10.7 at ff_hot), whatever their threshold (same L)} 440 40 0 0 0.2 0.2 {}
+T {MNR: 2/0.15, the L of MN1 and MN2, so they sit near 5.5 uA/um at tt whatever their threshold} 440 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CBN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l8 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l9 sig_type=std_logic lab=vss}
-T {CBN bn decoupling, about 0.2 pF: without it MNR rectifies the swing that RB1 and RB2 pass to bn and the N gates' mean falls (x2 stuck at ss_cold)} 840 40 0 0 0.2 0.2 {}
+T {CBN: about 0.2 pF on bn, so MNR cannot rectify the LO that RB1 and RB2 pass} 840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RRP W=0.35 L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l10 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {RRP P reference, about 137 kohm: 3.7-8.3 uA out of MPR over the corners} 1240 40 0 0 0.2 0.2 {}
+T {RRP: W=0.35 L=150, about 137 kohm: 3.7-8.3 uA out of MPR over the corners} 1240 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MPR L=0.15 W=20 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -42,29 +42,29 @@ C {devices/lab_pin.sym} 1620 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l14 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l15 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {MPR P replica, 20/0.15: about 0.3 uA/um, so MP2 idles near its threshold and MN2 holds x2 low with the LO stopped} 1640 40 0 0 0.2 0.2 {}
+T {MPR: 20/0.15 at about 0.3 uA/um, so MP2 idles near its threshold and MN2 holds x2 low at rest} 1640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CBP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l17 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {CBP bp decoupling, as CBN: without it MPR rectifies the swing of MP2's gate and MP2 weakens} 40 340 0 0 0.2 0.2 {}
+T {CBP: about 0.2 pF on bp, so MPR cannot rectify the swing of MP2's gate} 40 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=CN1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 270 0 0 {name=l19 sig_type=std_logic lab=g1n}
 C {devices/lab_pin.sym} 400 330 0 0 {name=l20 sig_type=std_logic lab=in}
-T {CN1 input coupling to MN1, about 0.4 pF: several times the gate, so the gate keeps most of the 0.6 V peak to peak LO; top plate on the gate} 440 340 0 0 0.2 0.2 {}
+T {CN1: about 0.4 pF, several times MN1's gate, so the gate keeps most of the LO; top plate on the gate} 440 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=CP1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 270 0 0 {name=l21 sig_type=std_logic lab=g1p}
 C {devices/lab_pin.sym} 800 330 0 0 {name=l22 sig_type=std_logic lab=in}
-T {CP1 input coupling to MP1, as CN1} 840 340 0 0 0.2 0.2 {}
+T {CP1: input coupling to MP1, as CN1} 840 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 300 0 0 {name=RB1 W=0.35 L=6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 270 0 0 {name=l23 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 1200 330 0 0 {name=l24 sig_type=std_logic lab=g1n}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l25 sig_type=std_logic lab=vss}
-T {RB1 MN1 gate bias from bn, about 5.5 kohm: far above CN1 at 2.44 GHz; time constant with CN1 about 2 ns, so a step of the LO level settles long before the chain window} 1240 340 0 0 0.2 0.2 {}
+T {RB1: about 5.5 kohm from bn, far above CN1 at 2.44 GHz; 2 ns with CN1, so a step of the LO level settles early} 1240 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 300 0 0 {name=RF1 W=0.35 L=6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 270 0 0 {name=l26 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 1600 330 0 0 {name=l27 sig_type=std_logic lab=g1p}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {RF1 MP1 gate self-bias from x1, about 5.5 kohm: the gate follows the mean of x1, so MP1 carries MN1's current and the first stage stays centred at every corner} 1640 340 0 0 0.2 0.2 {}
+T {RF1: about 5.5 kohm from x1: MP1's gate takes the mean of x1, so the first stage stays centred} 1640 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MN1 L=0.15 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 20 570 0 1 {name=l29 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l30 sig_type=std_logic lab=g1n}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {MN1 first stage n, 8/0.15: a current source of 28-86 uA over the corners with the LO stopped (not a trip-point current), driven about 0.55 V peak to peak by the LO} 40 640 0 0 0.2 0.2 {}
+T {MN1: 8/0.15, a 28-86 uA current source with the LO stopped, about 0.55 V peak to peak of LO on its gate} 40 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MP1 L=0.15 W=24 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -84,25 +84,25 @@ C {devices/lab_pin.sym} 420 570 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l34 sig_type=std_logic lab=g1p}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l35 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {MP1 first stage p, 24/0.15 (3x n: the pfet is 3-5x weaker, most at ss)} 440 640 0 0 0.2 0.2 {}
+T {MP1: 24/0.15, three times MN1 for the pfet's 3-5x weaker drive} 440 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=CN2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 570 0 0 {name=l37 sig_type=std_logic lab=g2n}
 C {devices/lab_pin.sym} 800 630 0 0 {name=l38 sig_type=std_logic lab=x1}
-T {CN2 coupling x1 to MN2, about 0.4 pF: x1 idles near vdd/2, so the second stage must not see it at DC} 840 640 0 0 0.2 0.2 {}
+T {CN2: about 0.4 pF: x1 idles near vdd/2, so MN2 must not see it at DC} 840 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=CP2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 570 0 0 {name=l39 sig_type=std_logic lab=g2p}
 C {devices/lab_pin.sym} 1200 630 0 0 {name=l40 sig_type=std_logic lab=x1}
-T {CP2 coupling x1 to MP2, as CN2} 1240 640 0 0 0.2 0.2 {}
+T {CP2: coupling x1 to MP2, as CN2} 1240 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 600 0 0 {name=RB2 W=0.35 L=6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 570 0 0 {name=l41 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 1600 630 0 0 {name=l42 sig_type=std_logic lab=g2n}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {RB2 MN2 gate bias from bn, about 5.5 kohm} 1640 640 0 0 0.2 0.2 {}
+T {RB2: MN2 gate bias from bn, about 5.5 kohm, as RB1} 1640 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 900 0 0 {name=RB3 W=0.35 L=6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 870 0 0 {name=l44 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l45 sig_type=std_logic lab=g2p}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {RB3 MP2 gate bias from bp, about 5.5 kohm} 40 940 0 0 0.2 0.2 {}
+T {RB3: MP2 gate bias from bp, about 5.5 kohm, as RB1} 40 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MN2 L=0.15 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 420 870 0 1 {name=l47 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l48 sig_type=std_logic lab=g2n}
 C {devices/lab_pin.sym} 420 930 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 900 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {MN2 second stage n, 8/0.15 on bn: with the LO stopped it holds x2 at 0.06-0.52 V against MP2, so the later stages idle at their rails} 440 940 0 0 0.2 0.2 {}
+T {MN2: 8/0.15 on bn holds x2 at 0.06-0.52 V with the LO stopped, so the later stages idle at their rails} 440 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=MP2 L=0.15 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 820 870 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l52 sig_type=std_logic lab=g2p}
 C {devices/lab_pin.sym} 820 930 0 1 {name=l53 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 820 900 0 1 {name=l54 sig_type=std_logic lab=vdd}
-T {MP2 second stage p, 32/0.15 idling near threshold: the 1.1-1.2 V swing of x1 still lifts x2 fully at ss_hot} 840 940 0 0 0.2 0.2 {}
+T {MP2: 32/0.15 near its threshold, wide enough that the 1.1-1.2 V swing of x1 lifts x2 fully at ss_hot} 840 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=MN3 L=0.15 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -132,7 +132,7 @@ C {devices/lab_pin.sym} 1220 870 0 1 {name=l55 sig_type=std_logic lab=x3}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l56 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 1220 930 0 1 {name=l57 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 900 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {MN3 third stage n, 8/0.15: a logic inverter, fanout 2 into the driver} 1240 940 0 0 0.2 0.2 {}
+T {MN3: 8/0.15, a logic inverter at fanout 2 into the driver} 1240 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 900 0 0 {name=MP3 L=0.15 W=20 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 1620 870 0 1 {name=l59 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 900 0 0 {name=l60 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 1620 930 0 1 {name=l61 sig_type=std_logic lab=x3}
 C {devices/lab_pin.sym} 1620 900 0 1 {name=l62 sig_type=std_logic lab=vdd}
-T {MP3 third stage p, 20/0.15 (2.5x n, weaker than the other stages): its slower rise offsets the slow rises of x2 and lo_a, so lo_a's high and low times stay near equal at every corner} 1640 940 0 0 0.2 0.2 {}
+T {MP3: 20/0.15 (2.5x n): its slower rise keeps the high and low times of lo_a near equal at every corner} 1640 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MN4 L=0.15 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 20 1170 0 1 {name=l63 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l64 sig_type=std_logic lab=x3}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {MN4 driver n, 16/0.15: pulls the pair source down through C_LO (on phase); 4 um fingers} 40 1240 0 0 0.2 0.2 {}
+T {MN4: 16/0.15 in 4 um fingers, pulls the pair source down through C_LO} 40 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MP4 L=0.15 W=64 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -162,5 +162,4 @@ C {devices/lab_pin.sym} 420 1170 0 1 {name=l67 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l68 sig_type=std_logic lab=x3}
 C {devices/lab_pin.sym} 420 1230 0 1 {name=l69 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 420 1200 0 1 {name=l70 sig_type=std_logic lab=vdd}
-T {MP4 driver p, 64/0.15: lifts the pair source through C_LO against the conducting pair to turn it off
-} 440 1240 0 0 0.2 0.2 {}
+T {MP4: 64/0.15, lifts the pair source through C_LO against the conducting pair} 440 1240 0 0 0.2 0.2 {}

@@ -1,3 +1,4 @@
+Orpwell lo_running: IM3 at one trim code with the LO running and an RF two-tone
 * ------------------------------------------------------------------
 * lo_running.sp  IM3 at one code with the LO running and an RF two-tone
 * ------------------------------------------------------------------
@@ -10,10 +11,8 @@
 vdd vdd 0 1.5
 iref vdd iref 10u
 
-* ---- RF two-tone from 100 ohm differential ----
-* emf: per side and per tone, 4.472 mV at -40 dBm a tone (matched amplitude 4.472 mV
-* differential); LO + 9.5 and LO + 10.5 MHz; 50 ohm and 10 pF a side, then the bench's
-* L_G and r_L (Q 10)
+* ---- RF two-tone at LO + 9.5 and LO + 10.5 MHz, 100 ohm ----
+* emf: peak a side and a tone, 4.472 mV at -40 dBm
 .param lg=10n rl={2*3.14159265*2.44g*lg/10}
 v1p s1p 0 sin(0 {emf} 2.4495g)
 v2p sp s1p sin(0 {emf} 2.4505g)
@@ -41,14 +40,18 @@ vt3 t3 0 {b3*1.5}
 rt3 t3 trim3 1k
 xld out ifload
 
+* ---- the die ----
 xm rfg_p rfg_n lo_p lo_n out iref trim0 trim1 trim2 trim3 ift_p ift_n test_en vdd 0 orpwell
 
 .save v(out) v(xm.if_p) v(xm.if_n)
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+
+* ---- transient and record ----
 tran 5p @TSTOP@ 0 20p
 let ifd = v(xm.if_p) - v(xm.if_n)
 wrdata @OUT@ v(out) ifd

@@ -1,3 +1,4 @@
+Orpwell trim: production trim of the whole macro through its test pins
 * ------------------------------------------------------------------
 * trim.sp  production trim of the whole macro through its test pins
 * ------------------------------------------------------------------

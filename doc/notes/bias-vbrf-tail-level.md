@@ -12,7 +12,9 @@
   the tail's 10 uA/um), held by MN12, a wide weak-inversion follower from vbtail2 (W=16
   L=0.5, 3-4 uA). yrf = vbtail2 less MN12's Vgs moves with the tail's overdrive over process
   and temperature and not with the resistors: 0.26-0.34 V, the tail's Vdsat plus
-  0.11-0.13 V at the five corners and both crossings; vbrf at most 1.205 V at 1.4 V (ss_hot),
+  0.11-0.13 V at the five corners and both crossings. MN11 itself carries 12.7-13.9 uA at its
+  Vds of 0.26-0.34 V and stands 0.11-0.14 V above its own Vdsat, and MN12's gm is 70-90 uS
+  (bias leaf operating points, same corners); vbrf at most 1.205 V at 1.4 V (ss_hot),
   so MP6 keeps Vsd 0.195 V (was 0.176 V at ss_cold) and 9.6-9.8 uA at ss. Every other bias
   output is unchanged to 0.1 mV at every corner.
 - Result (schematic): tail_margin_mv 99.1 tt, 123.3 ss_cold, 83.0 ss_hot, 125.6 ff_cold,

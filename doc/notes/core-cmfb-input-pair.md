@@ -13,6 +13,8 @@
   0.36-0.98 V over the corners, above the tail node.
   Common mode now 0.890 V at tt (vcmref 0.900 V), PM 79-85 deg, UGB 5.7-9.3 MHz over the five
   corners (cmfb bench, schematic, with the bias-line filters of core-vbload-supply-tracking.md).
+  The IF common-mode pole was 78-156 MHz in the same runs, so the UGB stays below half of it
+  with three MIMs of 29 x 29 um, the kit's largest MIM being 30 x 30 um.
 - Runs that showed it: the chain deck at tt with development stand-ins for the bias and IF
   amplifier cells (schematic); the fix checked with
   `signoff sim signoff/orpwell.toml cmfb --corner CORNER` at the five corners (schematic).
