@@ -1,10 +1,6 @@
-# Orpwell receive mixer: build and check.
-#   make netlists   xschem schematics -> build/netlist/*.spice
-#   make chain      the main job: the whole macro at the typical corner, results table
-#   make layout     Magic Tcl scripts -> build/layout/*.gds (ifamp, idac)
-#   make centroid   the drawn cells' matched groups, centroids held together
-#   make pngs       doc/layout_*.png from the drawn cells
-#   make test       the project's own tests, the centroid check, then sign-off
+# ------------------------------------------------------------------
+# Makefile  Orpwell build, tests and sign-off
+# ------------------------------------------------------------------
 SHELL := /bin/bash
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := lobuf rfcore cmfb bias ifamp idac iftest
@@ -14,7 +10,7 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := ifamp idac
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists layout centroid pngs chain trim-compare test unit signoff clean
+.PHONY: all netlists layout centroid pngs chain trim-compare test unit model-tb signoff datasheet clean
 all: netlists layout
 
 netlists: $(NETLISTS)
@@ -56,13 +52,23 @@ trim-compare: netlists
 unit:
 	$(PYTHON) -m pytest -q tests
 
+model-tb:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/orpwell_tb.vvp model/orpwell.sv model/orpwell_tb.sv
+	vvp -n build/model/orpwell_tb.vvp | tee build/model/orpwell_tb.log
+	test "$$(tail -n 1 build/model/orpwell_tb.log)" = "orpwell_tb: PASS"
+
 # One sign-off run for each configuration in signoff/.
 signoff: netlists layout
 	signoff run signoff/ifamp.toml
 	signoff run signoff/idac.toml
 	signoff run signoff/orpwell.toml
 
-test: netlists layout unit centroid signoff
+# Outside CI: the datasheet's tables and curves from the last sign-off runs.
+datasheet:
+	$(PYTHON) doc/datasheet.py
+
+test: netlists layout unit model-tb centroid signoff
 
 clean:
 	rm -rf build

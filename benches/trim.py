@@ -8,7 +8,6 @@ from __future__ import annotations
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -16,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import fourier  # noqa: E402
+from measure import fourier, ngspice  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "trim" / "trim.sp"
 
@@ -38,13 +37,6 @@ OP_NODES = ["v(vdd)", "v(out)", f"v({BODY}.auxs)", f"v({BODY}.xifamp.a1)",
             f"v({BODY}.xifamp.a2)", f"v({BODY}.xifamp.tail)", f"v({BODY}.xifamp.d1)",
             f"v({BODY}.vbaux)", f"v({BODY}.vbp_dac)", f"v({BODY}.vbmain)", f"v({BODY}.vbcas)",
             f"v({BODY}.cm)", "v(xm.if_p)", "v(xm.if_n)", "i(vsup)"]
-
-# ngspice log lines that void a run
-BAD = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
-                 r"gmin stepping failed|source stepping failed|iteration limit|singular matrix|"
-                 r"no such (command|vector|variable)|is not available|unable to open|"
-                 r"undefined parameter|too (few|many) parameters|transient op failed|"
-                 r"no convergence", re.I)
 
 
 class BenchError(Exception):
@@ -181,18 +173,6 @@ def floor_control(folder: Path) -> str:
 # running and reading
 # ---------------------------------------------------------------------------------------
 
-def run_ngspice(deck: Path, log: Path) -> str:
-    with open(log, "w") as fh:
-        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=fh, stderr=subprocess.STDOUT,
-                              cwd=deck.parent)
-    text = log.read_text(errors="replace")
-    bad = [ln.strip() for ln in text.splitlines() if BAD.search(ln)]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed (exit {done.returncode}) in {log}:\n  " +
-                         "\n  ".join(bad[:10] or ["(no error line; see the log)"]))
-    return text
-
-
 def record(folder: Path, tag: str) -> dict:
     rec = fourier.load_wrdata(folder / f"tran_{tag}.txt")
     if list(rec) != ["time", "v(out)", "ifd"]:
@@ -223,25 +203,6 @@ def pick(folder: Path) -> None:
     raw += ["Values:", " 0\t0"] + [f"\t{b[k]}" for k in range(4)]
     (folder / "pick.raw").write_text("\n".join(raw) + "\n")
     (folder / "pick.txt").write_text(f"{best} {best_im3:.3f}\n")
-
-
-def blocks(text: str, kind: str) -> dict[str, dict[str, float]]:
-    """Values printed between '@KIND TAG' and the next marker."""
-    out: dict[str, dict[str, float]] = {}
-    tag = None
-    for ln in text.splitlines():
-        m = re.match(r"^@(\w+) (\w+)\s*$", ln.strip())
-        if m:
-            tag = m.group(2) if m.group(1) == kind else None
-            if tag is not None:
-                out[tag] = {}
-            continue
-        if tag is None:
-            continue
-        m = re.match(r"^\s*(\S.*?)\s*=\s*([-+0-9.eE]+)\s*$", ln)
-        if m:
-            out[tag][m.group(1)] = float(m.group(2))
-    return out
 
 
 def temps(text: str) -> list[float]:
@@ -307,14 +268,14 @@ def main() -> int:
 
     cpu0, wall0 = os.times(), time.time()
     try:
-        text = run_ngspice(deck, folder / (deck.stem + ".log"))
+        text = ngspice.run(deck, folder / (deck.stem + ".log"))
         if floor:
             im3, tone = im3_of(folder, "floor")
             print(f"floor_im3_dbc = {im3:.2f}")
             print(f"floor_tone_mv = {tone * 1e3:.2f}")
             return 0
         cpu1 = os.times()
-        ops, acs = blocks(text, "op"), blocks(text, "ac")
+        ops, acs = ngspice.blocks(text, "op"), ngspice.blocks(text, "ac")
         tags = [f"c{code:02d}" for code in range(NCODES)]
         for tag in tags + ["held", "check"]:
             if "v(out)" not in ops.get(tag, {}):
@@ -371,7 +332,7 @@ def main() -> int:
                     upper = sum(abs(held[probe(BODY + ".xidac", u, "pfet_01v8_lvt", "vds")])
                                 for u in units[k][:-1])
                     margins_v.append(vsd - upper - abs(vdsat))
-    except (BenchError, ValueError, KeyError, IndexError, OSError) as exc:
+    except (BenchError, ngspice.SpiceError, ValueError, KeyError, IndexError, OSError) as exc:
         print(f"trim: FAILED: {exc}", file=sys.stderr)
         return 1
 
