@@ -19,6 +19,11 @@ Orpwell noise: DSB noise figure, an estimate from .noise with the LO frozen in e
 *  - F = (N_out + 2 G^2 k T R_s) / (2 G^2 k T R_s), N_out the mean output noise power,
 *    computed by noise_post.py (measure.noise). N_out holds the source's own noise at the
 *    IF only, which the 10 pF DC blocks make negligible.
+*  - Contributions: each phase's .noise also lists every device's own output density
+*    (pts_per_summary), written to noise_pha.txt and noise_phb.txt; noise_post.py sums
+*    their powers by group (RF pairs, RF tails, IF loads, CMFB share and amplifier, IF
+*    amplifier and DAC, resistors of the core, the test path and the bench, the rest) and
+*    prints each group's share of the output noise power at 10 MHz, phases averaged.
 * Trim code 15. The .noise run uses ngspice's default sparse solver (KLU breaks .noise).
 .include ../spice/orpwell.spice
 .include env.spice
@@ -97,12 +102,15 @@ let conv_gain_est = (2 / pi) * $h_gate * (a_frozen_pha + a_frozen_phb) / 2
 set conv_gain_est = "$&conv_gain_est"
 let conv_gain_est_db = db(conv_gain_est)
 print conv_gain_est_db
-* Output noise at the IF in each phase (V/sqrt(Hz)), the two phases' powers averaged. The
-* input source named for .noise only sets the input-referred figure, which is not used.
-noise v(out_a) v.xea.xrf.vsp lin 1 10meg 10meg
+* Output noise at the IF in each phase (V/sqrt(Hz)), the two phases' powers averaged, and
+* each device's share of it. The input source named for .noise only sets the
+* input-referred figure, which is not used.
+noise v(out_a) v.xea.xrf.vsp lin 1 10meg 10meg 1
+print all > noise_pha.txt
 let out_noise_pha = onoise_spectrum
 set out_noise_pha = "$&out_noise_pha"
-noise v(out_b) v.xeb.xrf.vsp lin 1 10meg 10meg
+noise v(out_b) v.xeb.xrf.vsp lin 1 10meg 10meg 1
+print all > noise_phb.txt
 let out_noise_phb = onoise_spectrum
 let out_nv_pha = $out_noise_pha * 1e9
 let out_nv_phb = out_noise_phb * 1e9

@@ -9,9 +9,22 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from measure.noise import nf_dsb_db  # noqa: E402
+from measure.noise import group_shares, nf_dsb_db, read_contributions  # noqa: E402
 
 NAMES = ("out_noise_pha", "out_noise_phb", "conv_gain", "t_kelvin")
+PHASES = ("noise_pha.txt", "noise_phb.txt")
+
+# device groups by vector name, the first match wins; the bench's resistors (source,
+# r_L, IF load) count with the resistors
+GROUPS = [
+    ("rf_pairs", r"\.xcore\.xm[1-4]\."),
+    ("rf_tails", r"\.xcore\.xmt[ab]\."),
+    ("if_loads", r"\.xcore\.xml[pn]\."),
+    ("cmfb", r"\.xcore\.xmc[pn]\.|\.xcmfb\."),
+    ("ifamp", r"\.x(ifamp|idac)\."),
+    ("resistors", r"\.x(core|iftest)\.xr|^onoise_r\.xe"),
+]
+REST = "rest"
 
 
 def main() -> int:
@@ -29,6 +42,11 @@ def main() -> int:
             raise ValueError(f"{path}: no value for {', '.join(missing)}")
         nf = nf_dsb_db([values["out_noise_pha"], values["out_noise_phb"]],
                        values["conv_gain"], values["t_kelvin"])
+        phases = [read_contributions((path.parent / name).read_text()) for name in PHASES]
+        for (_, _, total), name in zip(phases, ("out_noise_pha", "out_noise_phb")):
+            if abs(total / values[name] - 1) > 1e-3:
+                raise ValueError(f"{name} is {values[name]:.4g}, its contributions' total {total:.4g}")
+        shares = group_shares(phases, GROUPS, REST)
     except (OSError, ValueError) as err:
         print(f"noise_post: ERROR: {err}")
         return 1
@@ -36,6 +54,9 @@ def main() -> int:
         print("noise_post: ERROR: the noise figure is not finite")
         return 1
     print(f"nf_dsb_db = {nf:.3f}")
+    for group, (share, _) in shares.items():
+        print(f"noise_share_{group}_pct = {share:.2f}")
+    print(f"noise_flicker_rf_pairs_pct = {shares['rf_pairs'][1]:.1f}")
     return 0
 
 

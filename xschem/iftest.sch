@@ -12,17 +12,17 @@ C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=if_p}
 C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=if_n}
 C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -300 240 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RTP W=1 L=92 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RTP W=1 L=24 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l1 sig_type=std_logic lab=ift_p}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l2 sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {R_T of if_p, about 30 kohm (W=1 L=92): at least 10x the core's IF impedance (1.4-3 kohm), so the amplifier is driven from the core's own impedance} 40 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=RTN W=1 L=92 model=res_high_po spiceprefix=X mult=1}
+T {R_T of if_p, about 8 kohm: 16x the core's IF impedance (0.35-0.5 kohm), so the amplifier is driven from the core's own impedance; 0.4 V a pin at the trim} 40 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=RTN W=1 L=24 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 270 0 0 {name=l4 sig_type=std_logic lab=ift_n}
 C {devices/lab_pin.sym} 400 330 0 0 {name=l5 sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l6 sig_type=std_logic lab=vss}
 T {R_T of if_n, as RTP} 440 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 300 0 0 {name=MSP L=0.35 W=50 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 300 0 0 {name=MSP L=0.35 W=200 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -31,8 +31,8 @@ C {devices/lab_pin.sym} 820 270 0 0 {name=l7 sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l8 sig_type=std_logic lab=swg}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l9 sig_type=std_logic lab=if_p}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l10 sig_type=std_logic lab=vdd}
-T {test switch of if_p, lvt 50/0.35 (drain shared on if_p): 0.6 kohm on at 0.83 V common mode, ss, 1.4 V, -20 C (Vov 0.16 V), where an NMOS would not conduct; off, 15 fF on the IF node} 840 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=MSN L=0.35 W=50 nf=2 mult=1
+T {test switch of if_p, lvt 200/0.35 (drains on if_p): about 0.15 kohm on at 0.83 V common mode, ss, 1.4 V, -20 C, 2 % of R_T; an NMOS would not conduct there} 840 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=MSN L=0.35 W=200 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
