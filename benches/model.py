@@ -187,6 +187,7 @@ def misc(folder: Path, tag: str, vsup: float, temp: float, subs: dict) -> dict:
     c += ["op", f"echo @op {tag}",
           "print v(out_t) v(out_a0) v(out_b0) v(out_a15) v(out_b15) v(xt.xm.cm) v(xt.xm.vcmref)",
           "print v(xa0.xm.cm) v(xa0.xm.vcmref) v(xb0.xm.cm) v(xb0.xm.vcmref)",
+          "print v(irf_t) v(rfg_pt) v(xt.if_p)",
           f"echo @end {tag}",
           "ac dec 10 100k 5g",
           "let test = mag((v(xt.if_p) - v(xt.if_n))/(v(ift_pt) - v(ift_nt)))",
@@ -211,7 +212,8 @@ def misc(folder: Path, tag: str, vsup: float, temp: float, subs: dict) -> dict:
     poles = [crossing_3db(f, rec[z]) for z in ("za", "zb")]
     return {"test_gain": float(rec["test"][at]), "psrr": float(np.max(rec["sup"][band])),
             "core_pole": float(np.mean(poles)), "core_poles": poles,
-            "f": f, "sup_f": rec["sup"], "out_dc_t": op["v(out_t)"]}
+            "f": f, "sup_f": rec["sup"], "out_dc_t": op["v(out_t)"],
+            "iref_pin": op["v(irf_t)"], "rfg_dc": op["v(rfg_pt)"], "test_if_dc": op["v(xt.if_p)"]}
 
 
 def crossing_3db(f: np.ndarray, z: np.ndarray) -> float:
@@ -380,6 +382,9 @@ def main() -> int:
     print(f"core_pole_mhz = {at_corner['misc']['core_pole'] / 1e6:.1f}")
     print(f"test_gain_db = {lg(at_corner['misc']['test_gain']):.2f}")
     print(f"psrr_table_db = {lg(at_corner['misc']['psrr']):.2f}")
+    print(f"out_dc_v = {at_corner['ac'][0]['out_dc']:.4f}")
+    print(f"iref_pin_v = {at_corner['misc']['iref_pin']:.4f}")
+    print(f"rfg_dc_v = {at_corner['misc']['rfg_dc']:.4f}")
     print(f"gain_error_kept_db = {abs(kept_row[1] - kept_row[2]):.3f}")
     print(f"gain_error_db = {max(abs(m - t) for _, m, t in rows):.3f}")
     print(f"chain_im3_dbc = {im3_chain:.2f}")
