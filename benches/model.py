@@ -33,8 +33,9 @@ TRAN = "tran 2p 75n 0 10p"
 # ---- IF amplifier ----
 F1, F2, F_AC = 9.5e6, 10.5e6, 10e6
 V_TONE = 0.1                                   # each output tone at trim, V peak
-VD_MAX, VD_STEP = 0.06, 0.002                  # held sweep of in_p - in_n, past the trim's peak
+VD_MAX, VD_STEP = 0.1, 0.002                   # held sweep of in_p - in_n, past the trim's peak
 VD_SMALL, VD_SMALL_STEP = 0.008, 0.001         # free sweep into the load
+VG_MAX, VG_STEP = 0.06, 0.002                  # RF pair: gate differential
 FIT_ORDER = 5
 POLE_BAND = (1e6, 12e6)                        # one pole holds here; a second lies above 15 MHz
 
@@ -194,9 +195,15 @@ def misc(folder: Path, tag: str, vsup: float, temp: float, subs: dict) -> dict:
           "let sup = max(max(mag(v(out_a0)), mag(v(out_b0))), max(mag(v(out_a15)), mag(v(out_b15))))",
           "let za = mag(v(xza.if_p) - v(xza.if_n))",
           "let zb = mag(v(xzb.if_p) - v(xzb.if_n))",
-          f"wrdata {folder}/misc_{tag}.txt test sup za zb", ".endc"]
+          f"wrdata {folder}/misc_{tag}.txt test sup za zb",
+          f"ac lin 1 {F_RF} {F_RF}", f"echo @ac {tag}",
+          "let gate_gain = mag(v(rfg_pg) - v(rfg_ng)) / 0.5", "print gate_gain",
+          f"echo @end {tag}", ".endc"]
     text = ngspice.run(deck("misc.sp", folder, f"misc_{tag}.sp", c, subs))
     op = ngspice.blocks(text, "op").get(tag, {})
+    gate = ngspice.blocks(text, "ac").get(tag, {}).get("gate_gain")
+    if gate is None or not 1.0 < gate < 20.0:
+        raise BenchError(f"misc {tag}: the gate network's gain at {F_RF / 1e9} GHz is {gate}")
     for inst in ("xt", "xa0", "xb0"):
         key = f"v({inst}.xm.cm)"
         if key not in op:
@@ -213,7 +220,24 @@ def misc(folder: Path, tag: str, vsup: float, temp: float, subs: dict) -> dict:
     return {"test_gain": float(rec["test"][at]), "psrr": float(np.max(rec["sup"][band])),
             "core_pole": float(np.mean(poles)), "core_poles": poles,
             "f": f, "sup_f": rec["sup"], "out_dc_t": op["v(out_t)"],
-            "iref_pin": op["v(irf_t)"], "rfg_dc": op["v(rfg_pt)"], "test_if_dc": op["v(xt.if_p)"]}
+            "gate_gain": gate, "iref_pin": op["v(irf_t)"], "rfg_dc": op["v(rfg_pt)"], "test_if_dc": op["v(xt.if_p)"]}
+
+
+def core_dc(folder: Path, tag: str, vsup: float, temp: float, subs: dict) -> dict:
+    """The on pair's DC transfer, gates forced about vbrf, IF nodes held: gm1 and gm3."""
+    c = header(vsup, temp)
+    c += ["op", "let vp = v(xa.if_p)", "let vn = v(xa.if_n)",
+          "alterparam vip = $&vp", "alterparam vin = $&vn", "alterparam rh=1",
+          "reset", f"option temp={temp}",
+          "op", f"echo @op {tag}", "print v(xa.if_p) v(xa.if_n) i(vhp) i(vhn)", f"echo @end {tag}",
+          f"dc vdm {-VG_MAX} {VG_MAX + VG_STEP / 2} {VG_STEP}",
+          "let id = i(vhn) - i(vhp)", f"wrdata {folder}/coredc_{tag}.txt id", ".endc"]
+    text = ngspice.run(deck("core_dc.sp", folder, f"coredc_{tag}.sp", c, subs))
+    op = ngspice.blocks(text, "op").get(tag, {})
+    if "i(vhp)" not in op or max(abs(op["i(vhp)"]), abs(op["i(vhn)"])) > 1e-6:
+        raise BenchError(f"core_dc {tag}: holding the IF nodes moved them: {op}")
+    fit = polyfit.fit_odd(*sweep(folder / f"coredc_{tag}.txt", "id", VG_STEP), order=FIT_ORDER)
+    return {"gm1": fit.a1, "gm3": fit.a3, "c3": fit.a3 / fit.a1}
 
 
 def crossing_3db(f: np.ndarray, z: np.ndarray) -> float:
@@ -248,14 +272,18 @@ def make_tables(folder: Path, tag: str, corner: str, vsup: float, temp: float, s
     ac = amp_ac(folder, tag, vsup, temp, subs)
     dc = amp_dc(folder, tag, vsup, temp, subs, ac)
     other = misc(folder, tag, vsup, temp, subs)
-    gain = core_gain(folder, f"{tag}_core", vsup, temp, 0, subs)
+    pair = core_dc(folder, tag, vsup, temp, subs)
+    c3 = pair["c3"] * other["gate_gain"] ** 2
+    # small-signal core gain: the -40 dBm tone's own compression by the cubic taken out
+    gain = core_gain(folder, f"{tag}_core", vsup, temp, 0, subs) / (1.0 + 0.75 * c3 * V_MATCHED ** 2)
     path = folder / f"tables_{tag}.txt"
     tables.write_tables(path, corner=corner, vdd_v=vsup, temp_c=temp, core_gain=gain,
-                        core_if_hz=F_IF, core_pole_hz=other["core_pole"],
+                        core_if_hz=F_IF, core_pole_hz=other["core_pole"], core_c3=c3,
                         test_gain=other["test_gain"], test_if_hz=F_AC, psrr=other["psrr"],
                         out_dc_v=ac[0]["out_dc"],
                         codes=[(dc[k]["a1"], dc[k]["a3"], ac[k]["pole"].pole_hz) for k in range(NCODES)])
-    return {"path": path, "ac": ac, "dc": dc, "misc": other, "core_gain": gain}
+    return {"path": path, "ac": ac, "dc": dc, "misc": other, "core_gain": gain, "pair": pair,
+            "core_c3": c3}
 
 
 # ---------------------------------------------------------------------------------------
@@ -380,6 +408,11 @@ def main() -> int:
     print(f"core_gain_model_db = {core_model:.3f}")
     print(f"core_gain_table_db = {lg(at_corner['core_gain']):.3f}")
     print(f"core_pole_mhz = {at_corner['misc']['core_pole'] / 1e6:.1f}")
+    pair = at_corner["pair"]
+    print(f"pair_gm1_ms = {pair['gm1'] * 1e3:.3f}")
+    print(f"pair_iip3_gate_mv = {math.sqrt(4.0 / 3.0 / abs(pair['c3'])) * 1e3:.1f}")
+    print(f"gate_gain_db = {lg(at_corner['misc']['gate_gain']):.2f}")
+    print(f"core_c3 = {at_corner['core_c3']:.4g}")
     print(f"test_gain_db = {lg(at_corner['misc']['test_gain']):.2f}")
     print(f"psrr_table_db = {lg(at_corner['misc']['psrr']):.2f}")
     print(f"out_dc_v = {at_corner['ac'][0]['out_dc']:.4f}")

@@ -322,8 +322,8 @@ design note (trim through the test path and with the LO running).
 
 The IF amplifier bench (``benches/ifamp_cell.sp``) runs the drawn cell alone, biased by the
 bias leaf from 10 uA into iref, with auxs open (the DAC at code 0). The source stands for
-the core's IF impedance, 2 kohm of res_high_po a side about 1.0 V, and the load is 2 pF in
-parallel with 10 kohm to a fixed 0.75 V. The output must sit within 0.45-1.05 V at the
+the core's IF impedance, 0.47 kohm of res_high_po a side (the core's shunt half) about
+0.9 V, and the load is 2 pF in parallel with 10 kohm to a fixed 0.75 V. The output must sit within 0.45-1.05 V at the
 operating point, or else no figure is printed, since a lost bias would otherwise pass as a
 low gain.
 
@@ -464,3 +464,97 @@ missing or empty file, a numeric header, repeated names, a complex vector (two c
 one name), a row of the wrong length, a field that is not a finite number, fewer than two
 rows and a scale that does not increase strictly. A refusal stops the bench with no
 figure.
+
+13 Noise estimate
+-----------------
+
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the
+noise figure of this clocked circuit is an estimate from .noise (``benches/noise.sp``,
+with ``benches/noise_post.py``). The output noise is taken at 10 MHz at if_out in each
+frozen phase (the on pair's tail at twice the running current, the off pair's tail off),
+and the two powers are averaged, since the running LO spends half its time in each. A
+frozen state also passes the gate side's low-frequency noise to the IF, which the switching
+would move to the LO's harmonics, so that part makes the estimate pessimistic.
+
+The conversion gain is G = (2/pi) H_gate A_frozen, magnitudes at 2.44 GHz and 10 MHz. H_gate is the gate
+network's gain from the matched amplitude to the gates, and A_frozen the on pair's gain
+from the gates to if_out, driven through 1 uF onto the gates, the mean of the two phases.
+The 100 ohm source's noise at both sidebands reaches the output as 2 G^2 k T R_s, and
+F = (N_out + 2 G^2 k T R_s) / (2 G^2 k T R_s), computed by the measurement code
+(measure.noise). The bench also prints every group's share of the output noise power at
+10 MHz (noise_share_*_pct: RF pairs, RF tails, IF loads, CMFB share and amplifier, IF
+amplifier and DAC, resistors, bias and the rest), and the flicker share of the RF pairs'
+own noise; it fails unless the devices' powers sum to the total within 1 %.
+
+14 Model bench
+--------------
+
+The model bench (``benches/model.py``, a command) makes the model's tables at its corner
+from block runs of the transistors, runs the model in Icarus, and compares the model's
+conversion gain with the transistors'. Each run of ngspice and of the model must succeed,
+and every record must be read whole, or the bench stops with no figure. The block runs are
+listed below; each runs at the trim condition (25 C, 1.5 V) and at the corner's own supply
+and temperature, once where the two are the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Deck
+     - What it gives
+   * - ``model/amp_ac.sp``
+     - The whole macro with the LO stopped and the IF amplifier driven at 0 V series
+       sources, at every code: the operating point (if_out within 0.3-1.3 V, the IF common
+       mode within 50 mV of its reference), the .ac gain into the load from 1 to 100 MHz,
+       and the main and aux gates' shares of the input at 10 MHz. The output pole is
+       fitted to one pole from 1 to 12 MHz after the gate share's high-pass (the input
+       coupling) is divided out.
+   * - ``model/amp_dc.sp``
+     - The IF amplifier with its DAC and the bias leaf alone, the four gates forced about
+       their bias nodes at their 10 MHz shares of a differential input, at every code.
+       Held: if_out held at its operating point through 1 ohm, the output current over
+       +-60 mV, fitted by an odd polynomial to the fifth power for gm1 and gm3. Free: if_out
+       into 10 kohm over +-8 mV, the slope a1. Then a3 = gm3 a1 / gm1. The operating point
+       must repeat the whole macro's within 1 mV.
+   * - ``model/misc.sp``
+     - .ac from 100 kHz to 5 GHz: the test path's gain onto the IF nodes at 10 MHz (test_en
+       high, LO stopped), the supply transfer (worst over 100 kHz to 10 MHz, both frozen
+       phases, codes 0 and 15), and the IF nodes' impedance in each frozen phase, whose
+       -3 dB points (their mean) give the core's pole.
+   * - ``model/core_tran.sp``
+     - The chain bench's transient (LO running, -40 dBm at 2.48 GHz, 75 ns): the 40 MHz
+       amplitude at the IF nodes over the matched amplitude, at code 0 for the table and
+       at the kept code for the comparison.
+
+The model then runs the tester's trim search with the tables at the trim condition (16
+codes, 100 mV a tone at if_out through the test path) and keeps the code of lowest IM3.
+With the tables at the corner it gives the core's gain at 40 MHz (LO running, 5 ps step)
+and the IF amplifier's gain at 10 MHz at every code (small signal through the test path);
+their sum at each code is compared with the transistors' composed gain (the kept code's
+core transient plus the .ac gain of that code at 10 MHz). The printed figures are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Meaning
+   * - gain_error_db
+     - The largest magnitude over the 16 codes of the model's composed gain less the
+       transistors'.
+   * - gain_error_kept_db
+     - The same at the kept code.
+   * - model_gain_db, tran_gain_db
+     - The model's and the transistors' composed gain at the kept code.
+   * - model_trim_code, model_im3_trim_dbc
+     - The model's kept code and its IM3 at the trim condition.
+   * - iip3_dbm, chain_im3_dbc
+     - The whole chain on the model with the kept code at the corner: two tones of -40 dBm
+       each at 2.4495 and 2.4505 GHz (IF 9.5 and 10.5 MHz), IM3 at if_out over 0.6-2.6 us,
+       and IIP3 = P_in - IM3 / 2, referred to 100 ohm.
+   * - core_gain_*_db, core_pole_mhz, test_gain_db, psrr_table_db
+     - The core's gain (transistors, model, table), the core's pole, the test path's gain
+       and the supply transfer of the tables.
+   * - out_dc_v, iref_pin_v, rfg_dc_v
+     - The operating points of if_out, the iref pin and the RF gate pins.

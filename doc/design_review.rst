@@ -119,9 +119,8 @@ Changes to the plan made while building the first circuits
 -----------------------------------------------------------
 
 The first circuits depart from the plan's budgets where the kit's devices would not allow
-them. Each is recorded with its cause in the design notes; none has had the review that
-the specification asks for a change of the architecture, so they stand on the list of open
-items (architecture_review) until it is held.
+them. Each is recorded with its cause in the design notes; they were reviewed with
+revision 3 (findings V1 to V6 below). C4 is superseded by the gain cut of revision 3.
 
 .. list-table::
    :header-rows: 1
@@ -181,8 +180,11 @@ added W1 to W9. Each is kept here as above.
    * - T2
      - The model has no output pole and reads 2.7-4 dB high against the transistors.
      - serious
-     - Comes with the model (a one-pole filter fitted from the amplifier's .ac).
-     - Not built yet: the model and its row model_agreement are on the open-items list.
+     - The model has a one-pole filter after its polynomial, fitted at each corner and code
+       from the amplifier's .ac into its load (1-12 MHz, the input coupling divided out);
+       its DC gain a1 comes from the DC transfer. The model's composed gain is within
+       0.05 dB of the transistors' at the five corners (model bench).
+     - CI: model, gain_error_db at every corner (row model_agreement, at most 1 dB).
    * - T3
      - A 4 x 4 DAC array cannot put the LSB's centroid on the array's centre, so the
        centroid check either fails a correct layout or misses a moved MSB unit.
@@ -237,9 +239,10 @@ added W1 to W9. Each is kept here as above.
      - At -40 dBm the IF amplifier's input carries about 146 mV, 11 dB above the trim
        level; the chain compresses by 1 dB near -30 dBm.
      - moderate
-     - Not repaired in this work: the gain against linearity trade needs the model's
-       whole-chain IIP3.
-     - Open (the model, the stretch row iip3_model).
+     - The IF shunt cut to about 0.47 kohm a side (R1): conversion gain 25.9 dB at tt,
+       23.4-27.6 dB over the corners; a -40 dBm tone leaves 88 mV at if_out at tt (design
+       note: core gain cut at the IF shunt).
+     - CI: chain (rows conv_gain_typ, conv_gain); model (stretch row iip3_model).
    * - W5
      - The start-up bench compared the settled nodes with their own final values, so a
        circuit that starts into a wrong state settles and passes.
@@ -265,15 +268,99 @@ added W1 to W9. Each is kept here as above.
    * - W8
      - The RF pairs' 1/f noise is most of the noise estimate.
      - moderate
-     - Not repaired in this work (the gate area of the RF devices, with the gate network
-       retuned).
-     - Open (stretch row nf_dsb).
+     - RF pairs at 90/0.3 (6 times the gate area) with the gate MIM retuned (R2): their
+       share of the output noise fell from 82 % to 13 %, but after the gain cut the IF
+       amplifier's own noise is 76 % of it, and the estimate is 14.7 dB at tt (design
+       note: noise after the gain cut; V3).
+     - CI: noise at tt, the shares by group printed (stretch row nf_dsb, unmet).
    * - W9
      - The IF amplifier's cancellation holds over a narrow output range (100-120 mV a
        tone, not 210 mV).
      - moderate
-     - Not repaired in this work (the conversion gain cut after the RF pairs).
-     - Open (the model's IIP3).
+     - The gain cut of W4 (R1); the whole-chain IIP3 is then set by the RF pairs' own cubic
+       (V2).
+     - CI: model, iip3_dbm at every corner (stretch row iip3_model, unmet).
+
+Revision 3: the gain cut, the RF pairs, the test path and the model
+---------------------------------------------------------------------
+
+Revision 3 changes the architecture in five places: the IF shunt halves at about 0.47 kohm
+(the IF node near 0.42 kohm a side and the conversion gain near 26 dB, R1), the RF pairs at
+90/0.3 with the gate MIM retuned (R2), the test path at 8 kohm with a 200/0.35 switch (R3),
+the model and its tables (R4) and the model bench (R5). These changes, with C1 to C4 and
+those of revision 2 as built, were reviewed as the specification asks, by a reader who had
+no part in them and got only the requirements, the plan and the list of changes; the
+reader worked each case by hand and with decks of single kit devices, and simulated none of
+the project's circuits. The findings are kept below as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - V1
+     - The test switch's well on vdd leaves it about 0.18 V of overdrive at ss_cold, so the
+       path's own IM3 falls steeply with the IF common mode: -58.6 dBc at 0.83 V and
+       -43.7 dBc at 0.78 V in a deck of the path alone at 0.39 V a tone a pin.
+     - serious
+     - Each switch's well on its IF-side terminal (no body effect). The trim bench then
+       reads the path at -83.9 dBc at ss_cold (was -70.6 dBc) and -93.4 dBc at tt (design
+       note: iftest switch well).
+     - CI: trim, the project rows path_im3 (every corner) and path_im3_mismatch (every
+       seed at every corner), at most -66 dBc.
+   * - V2
+     - The RF pairs' own cubic limits the whole-chain IIP3 near -16 to -19 dBm referred to
+       100 ohm (the pair's intercept about 0.27 V at its gates, gate gain about 4.7), which
+       the model's linear core cannot show.
+     - moderate
+     - The model carries the core's cubic, from the on pair's DC transfer with its IF nodes
+       held and its source node free (frozen phase A), scaled by the gate network's gain at
+       2.48 GHz. A free source node reads the pair about 2 dB less linear than one held at
+       the RF by C_LO. The stretch row is recorded as unmet with its best figure.
+     - CI: model, iip3_dbm at every corner (stretch row iip3_model); pair_iip3_gate_mv and
+       core_c3 printed.
+   * - V3
+     - The noise figure stretch row is out of reach at this gain split: with the IF
+       amplifier 76 % of the output noise, a noiseless IF amplifier would still leave 8.5 dB.
+     - moderate
+     - The trade is stated: the gain is kept near 26 dB for the IF amplifier's cancelled
+       range, and the noise figure row stands unmet with its attempts (design notes: core
+       gain cut at the IF shunt, noise after the gain cut).
+     - CI: noise, nf_dsb_db and the shares by group at tt (stretch row nf_dsb).
+   * - V4
+     - The model's IF amplifier term leaves out the output stage's distortion (its DC
+       transfer is taken with the output held) and was fitted over +-60 mV against a peak
+       input of 72-86 mV at the trim level; the model keeps code 8 where the transistors keep
+       code 10.
+     - moderate
+     - The fit now spans +-100 mV. The output stage stays out of the model by design (the
+       transconductance tables of the plan); the model's IM3 and trim code are estimates
+       and the IM3 rows are judged on the transistors alone. The model's trim search already
+       runs on tables made at the corner's process at 25 C and 1.5 V and holds the code at
+       the corner.
+     - The datasheet's IM3 against code, transistors beside the model, at the five
+       corners; not gated.
+   * - V5
+     - The CI time budget left out the fault reruns (157-177 CPU minutes in all).
+     - minor
+     - The faults run their own rows at the nominal corners only (the cancellation row,
+       the conversion gain row).
+     - CI's wall time, recorded in the closing record of the work.
+   * - V6
+     - The core gain figure lies 1-2.4 dB above a bound from the stated parts, which a
+       gain referred to the loaded pin instead of the matched amplitude would explain.
+     - minor
+     - The chain bench refers the gain to the matched amplitude (4.472 mV at -40 dBm) and
+       prints the loaded pin's amplitude beside it. The model bench prints the pair's gm1
+       (5.39 mS, frozen phase A, tt) and the gate network's gain over the matched amplitude
+       (13.9 dB), so the bound can be recomputed from every run; with 0.42 kohm a side they
+       give 17.0 dB against the transient's 18.5 dB, and the 1.5 dB between a frozen phase
+       and the switched core is not explained here.
+     - CI: chain (core_gain_db, rf_pin_mv); model (pair_gm1_ms, gate_gain_db).
 
 Feedback loops and self-biased blocks
 -------------------------------------

@@ -9,7 +9,7 @@ import os
 import re
 
 HEADER = ("orpwell_tables", "1")
-KEYS = ("corner", "vdd_v", "temp_c", "core_gain", "core_if_hz", "core_pole_hz",
+KEYS = ("corner", "vdd_v", "temp_c", "core_gain", "core_if_hz", "core_pole_hz", "core_c3",
         "test_gain", "test_if_hz", "psrr", "out_dc_v", "codes")
 POSITIVE = ("vdd_v", "core_gain", "core_if_hz", "core_pole_hz", "test_gain", "test_if_hz")
 CODES = 16
@@ -121,14 +121,15 @@ def read_tables(path) -> dict:
     return _parse(lines, path)
 
 
-def write_tables(path, *, corner, vdd_v, temp_c, core_gain, core_if_hz, core_pole_hz,
+def write_tables(path, *, corner, vdd_v, temp_c, core_gain, core_if_hz, core_pole_hz, core_c3,
                  test_gain, test_if_hz, psrr, out_dc_v, codes) -> None:
     """Write the tables; the text is read back first, so a fault is refused, not written."""
     path = os.fspath(path)
     if not re.fullmatch(r"[^\s#]+", str(corner)):
         raise ValueError(f"orpwell: {path}: corner {corner!r} must be one word without '#'")
     values = dict(corner=corner, vdd_v=vdd_v, temp_c=temp_c, core_gain=core_gain,
-                  core_if_hz=core_if_hz, core_pole_hz=core_pole_hz, test_gain=test_gain,
+                  core_if_hz=core_if_hz, core_pole_hz=core_pole_hz, core_c3=core_c3,
+                  test_gain=test_gain,
                   test_if_hz=test_if_hz, psrr=psrr, out_dc_v=out_dc_v)
     lines = [" ".join(HEADER)]
     lines.append(f"{'corner':<{COLUMN}}{corner}")

@@ -19,14 +19,14 @@ module orpwell #(parameter string TABLES = "orpwell_tables.txt") (
     localparam real NAN        = 0.0 / 0.0;
     localparam real NEVER      = -1.0e30;
     localparam int  CODES      = 16;
-    localparam int  KEYS       = 11;
+    localparam int  KEYS       = 12;
     localparam int  MAX_FIELDS = 6;
 
     // ---- tables ----
     string tables_path;
     string corner;
     real   vdd_v, temp_c;
-    real   core_gain, core_if_hz, core_pole_hz;
+    real   core_gain, core_if_hz, core_pole_hz, core_c3;
     real   test_gain, test_if_hz;
     real   psrr, out_dc_v;
     real   a1_row   [0:CODES-1];
@@ -113,11 +113,12 @@ module orpwell #(parameter string TABLES = "orpwell_tables.txt") (
             3:       return "core_gain";
             4:       return "core_if_hz";
             5:       return "core_pole_hz";
-            6:       return "test_gain";
-            7:       return "test_if_hz";
-            8:       return "psrr";
-            9:       return "out_dc_v";
-            10:      return "codes";
+            6:       return "core_c3";
+            7:       return "test_gain";
+            8:       return "test_if_hz";
+            9:       return "psrr";
+            10:      return "out_dc_v";
+            11:      return "codes";
             default: return "";
         endcase
     endfunction
@@ -179,6 +180,7 @@ module orpwell #(parameter string TABLES = "orpwell_tables.txt") (
         else if (name == "core_gain")    core_gain    = value;
         else if (name == "core_if_hz")   core_if_hz   = value;
         else if (name == "core_pole_hz") core_pole_hz = value;
+        else if (name == "core_c3")      core_c3      = value;
         else if (name == "test_gain")    test_gain    = value;
         else if (name == "test_if_hz")   test_if_hz   = value;
         else if (name == "psrr")         psrr         = value;
@@ -330,7 +332,7 @@ module orpwell #(parameter string TABLES = "orpwell_tables.txt") (
         end
 
         // core
-        u_core = g_mix * m * rf;
+        u_core = g_mix * m * (rf + core_c3 * rf * rf * rf);
 
         // test path
         if (test_en === 1'b1) u_core += g_test * ift;

@@ -21,6 +21,8 @@ module orpwell_tb;
     localparam real A1_CODE0   = 3.0;
     localparam real A3_CODE0   = -20.0;
     localparam real POLE_CODE0 = 11.0e6;
+    localparam real CORE_POLE  = 3.0e8;
+    localparam real CORE_C3    = -300.0;
 
     // ---- stimulus ----
     localparam real F_PATH   = 10.0e6;
@@ -34,6 +36,8 @@ module orpwell_tb;
     localparam real F_RF     = 2.48e9;
     localparam real V_RF     = 4.472e-3;   // -40 dBm, matched amplitude
     localparam real F_IF     = 40.0e6;
+    localparam real F_IFA    = 30.0e6;     // core two-tone: IM3 at 20 and 50 MHz
+    localparam real F_IFB    = 40.0e6;
 
     // ---- steps and windows (ps) ----
     localparam real SLOW_STEP  = 100.0;
@@ -56,11 +60,11 @@ module orpwell_tb;
     // ==================================================================
 
     real        ift_path = 0.0, ift_two = 0.0, vdd_ripple = VDD_V;
-    real        rf_fast = 0.0;
+    real        rf_fast = 0.0, rf_two = 0.0;
     logic       lo_running = 1'b0, lo_held = 1'b0;
     real        vdd_trim = VDD_V;
     logic [3:0] trim_trim = 4'd0;
-    real        out_path, out_two, out_ripple, out_held, out_running, out_trim;
+    real        out_path, out_two, out_ripple, out_held, out_running, out_trim, out_core;
 
     // test path, code 0, LO stopped
     orpwell #(.TABLES(`CASE_TABLES)) path (
@@ -85,6 +89,11 @@ module orpwell_tb;
         .rf(rf_fast), .lo(lo_running), .trim(4'd0), .test_en(1'b0),
         .ift(0.0), .vdd(VDD_V), .if_out(out_running));
 
+    // RF two-tone, LO running: the core's cubic
+    orpwell #(.TABLES(`CASE_TABLES)) core_two (
+        .rf(rf_two), .lo(lo_running), .trim(4'd0), .test_en(1'b0),
+        .ift(0.0), .vdd(VDD_V), .if_out(out_core));
+
     // trim bus with unknown bits
     orpwell #(.TABLES(`CASE_TABLES)) trimmed (
         .rf(0.0), .lo(1'b0), .trim(trim_trim), .test_en(1'b0),
@@ -99,7 +108,8 @@ module orpwell_tb;
     localparam int RIPPLE_OUT = 8;
     localparam int HELD_IF = 9, HELD_OUT = 10, HELD_RF = 11, HELD_TEST = 12;
     localparam int RUNNING_IF = 13, RUNNING_OUT = 14;
-    localparam int BINS = 15;
+    localparam int CORE_A = 15, CORE_B = 16, CORE_LOW = 17, CORE_HIGH = 18;
+    localparam int BINS = 19;
 
     real bin_re [0:BINS-1];
     real bin_im [0:BINS-1];
@@ -182,6 +192,8 @@ module orpwell_tb;
             #(k * FAST_STEP - $realtime);
             t = $realtime;
             rf_fast = V_RF * $sin(2.0 * PI * F_RF * t / PS);
+            rf_two  = V_RF * ($sin(2.0 * PI * (F_LO + F_IFA) * t / PS)
+                              + $sin(2.0 * PI * (F_LO + F_IFB) * t / PS));
             #0;
             if (t >= FAST_START) begin
                 accumulate(HELD_IF,     held.v_if,    F_IF,   t);
@@ -190,6 +202,10 @@ module orpwell_tb;
                 accumulate(HELD_TEST,   held.v_if,    F_PATH, t);
                 accumulate(RUNNING_IF,  running.v_if, F_IF,   t);
                 accumulate(RUNNING_OUT, out_running,  F_IF,   t);
+                accumulate(CORE_A,      core_two.v_if, F_IFA,               t);
+                accumulate(CORE_B,      core_two.v_if, F_IFB,               t);
+                accumulate(CORE_LOW,    core_two.v_if, 2.0 * F_IFA - F_IFB, t);
+                accumulate(CORE_HIGH,   core_two.v_if, 2.0 * F_IFB - F_IFA, t);
                 fast_samples++;
             end
         end
@@ -291,6 +307,15 @@ module orpwell_tb;
                         / smaller(A1_CODE0 * x1 * pole_gain(F1, POLE_CODE0),
                                   A1_CODE0 * x2 * pole_gain(F2, POLE_CODE0)));
         near("im3_dbc", im3, im3_closed, IM3_DB);
+
+        // core two-tone IM3 against the core cubic's closed form, through the core's pole
+        cubic = 0.75 * magnitude(CORE_C3) * V_RF * V_RF;
+        im3 = db(larger(amplitude(CORE_LOW, fast_samples), amplitude(CORE_HIGH, fast_samples))
+                 / smaller(amplitude(CORE_A, fast_samples), amplitude(CORE_B, fast_samples)));
+        im3_closed = db(larger(cubic * pole_gain(2.0 * F_IFA - F_IFB, CORE_POLE),
+                               cubic * pole_gain(2.0 * F_IFB - F_IFA, CORE_POLE))
+                        / smaller(pole_gain(F_IFA, CORE_POLE), pole_gain(F_IFB, CORE_POLE)));
+        near("core_im3_dbc", im3, im3_closed, IM3_DB);
 
         if (failures == 0) begin
             $display("orpwell_tb: PASS");

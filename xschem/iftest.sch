@@ -30,8 +30,8 @@ model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l7 sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l8 sig_type=std_logic lab=swg}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l9 sig_type=std_logic lab=if_p}
-C {devices/lab_pin.sym} 820 300 0 0 {name=l10 sig_type=std_logic lab=vdd}
-T {test switch of if_p, lvt 200/0.35 (drains on if_p): about 0.15 kohm on at 0.83 V common mode, ss, 1.4 V, -20 C, 2 % of R_T; an NMOS would not conduct there} 840 240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 300 0 0 {name=l10 sig_type=std_logic lab=if_p}
+T {test switch of if_p, lvt 200/0.35, well on if_p (no body effect): about 0.15 kohm on at 0.83 V common mode, ss, 1.4 V, -20 C, 2 % of R_T; an NMOS would not conduct there} 840 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=MSN L=0.35 W=200 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -40,7 +40,7 @@ model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l11 sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l12 sig_type=std_logic lab=swg}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l13 sig_type=std_logic lab=if_n}
-C {devices/lab_pin.sym} 1220 300 0 0 {name=l14 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 300 0 0 {name=l14 sig_type=std_logic lab=if_n}
 T {test switch of if_n, as MSP} 1240 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=MIP L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

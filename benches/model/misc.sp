@@ -52,5 +52,10 @@ xezb rfg_pzb rfg_nzb lo_pzb lo_nzb out_zb irf_zb tzb0 tzb1 tzb2 tzb3 tip_zb tin_
 xzb rfg_pzb rfg_nzb lo_pzb lo_nzb out_zb irf_zb tzb0 tzb1 tzb2 tzb3 tip_zb tin_zb ten_zb vdzb 0 orpwell_phb
 izb xzb.if_n xzb.if_p dc 0 ac 1m
 
+* ---- gate network, LO frozen in phase A, differential AC EMF 1 (matched 0.5) ----
+vsg vdg 0 {vsup}
+xeg rfg_pg rfg_ng lo_pg lo_ng out_g irf_g tg0 tg1 tg2 tg3 tip_g tin_g ten_g vdg macroenv code=0 acmag=1
+xg rfg_pg rfg_ng lo_pg lo_ng out_g irf_g tg0 tg1 tg2 tg3 tip_g tin_g ten_g vdg 0 orpwell_pha
+
 @CONTROL@
 .end

@@ -21,17 +21,22 @@ Leaf cells are xschem schematics (`xschem/`), netlisted into `build/netlist/`; t
 above them is hand-written SPICE (`spice/orpwell.spice`). The IF amplifier and the current
 DAC are drawn by Magic Tcl scripts (`layout/`) into `build/layout/`, and the sign-off
 simulates their extracted netlists. Benches are plain ngspice decks (`benches/`), except the
-trim, a command (`benches/trim.py`). The measurement code (`measure/`) and the layout check
-(`layout/centroid.py`) have their own tests (`tests/`); planted faults are in `tests/faults/`.
+trim and the model bench, commands (`benches/trim.py`, `benches/model.py`). A real-number
+SystemVerilog model (`model/orpwell.sv`) with its self-checking testbench serves chip-level
+simulation. The measurement code (`measure/`) and the layout check (`layout/centroid.py`)
+have their own tests (`tests/`); planted faults are in `tests/faults/`. The datasheet is
+`doc/datasheet.rst`.
 
 ## Design
 
-- rfcore: two nfet_01v8 pairs (30/0.15 per device, about 600 uA in a pair's on phase),
-  one tail per pair, C_LO of about 0.8 pF from each LO buffer to its pair's source node with
-  a small MIM from that node to vss (the node takes about 0.85 of the buffer's swing), a
-  shunt MIM at each gate so that the 10 nH gate inductor resonates near 2.44 GHz, PMOS
-  loads with a 25 % share under common-mode feedback, and a res_high_po shunt whose
-  midpoint is the common-mode sense.
+- rfcore: two nfet_01v8 pairs (90/0.3 per device, 27 um2 of gate against their flicker
+  noise, about 600 uA in a pair's on phase), one tail per pair, C_LO of about 0.8 pF from
+  each LO buffer to its pair's source node with a small MIM from that node to vss (the node
+  takes about 0.85 of the buffer's swing), a shunt MIM at each gate so that the 10 nH gate
+  inductor resonates near 2.44 GHz, PMOS loads with a 25 % share under common-mode
+  feedback, and a res_high_po shunt of about 0.47 kohm a side whose midpoint is the
+  common-mode sense. The shunt sets the IF node near 0.42 kohm a side and the conversion
+  gain near 26 dB, so that a -40 dBm tone stays inside the IF amplifier's cancelled range.
 - lobuf: an AC-coupled split-gate first stage (n gate from a resistor-fed replica, p gate
   self-biased from its own output), an AC-coupled second stage, then two inverters; no
   stage idles at its threshold, so the buffers draw 0.1-0.35 mA with the LO stopped.
@@ -42,8 +47,9 @@ trim, a command (`benches/trim.py`). The measurement code (`measure/`) and the l
 - idac: 30 half-unit lvt PMOS sources (2, 4, 8, 16), each two W=8.6 L=1 in series, in a
   4 x 8 array inside a ring of dummy units, every bit's centroid on the array's centre; a
   series switch and an inverter per bit.
-- iftest: per side a 30 kohm res_high_po from the test pin and an lvt PMOS switch (50/0.35)
-  onto the core's IF node, closed by test_en; open, it adds 15 fF to each IF node.
+- iftest: per side an 8 kohm res_high_po from the test pin and an lvt PMOS switch
+  (200/0.35) onto the core's IF node, closed by test_en; open, it adds about 60 fF to each
+  IF node.
 - bias: every level from the 10 uA iref, through mirrors that keep their current with
   0.15 V across them at 1.4 V; replicas for the RF gate bias and the IF amplifier's levels,
   whose tail and drain levels come from source followers that track the devices' overdrive
@@ -62,7 +68,7 @@ to the plan while building.
 | if_out | IF amplifier output, single-ended, for 2 pF in parallel with 10 kohm returned to the next stage's common mode (0.75 V) |
 | iref | bias current, 10 uA into the pin |
 | trim0 .. trim3 | trim code, static CMOS levels (trim0 the least significant bit); code 0 turns the auxiliary pair off |
-| ift_p, ift_n | IF test inputs for production trim: a differential two-tone about 0.75 V from 50 ohm a side, through 30 kohm a side onto the core's IF nodes; tied to vss in operation |
+| ift_p, ift_n | IF test inputs for production trim: a differential two-tone about 0.75 V from 50 ohm a side, through 8 kohm a side onto the core's IF nodes; tied to vss in operation |
 | test_en | closes the IF test path when high (static CMOS level); low in operation |
 | vdd, vss | 1.5 V supply (1.4 to 1.6 V) and ground |
 
@@ -76,6 +82,19 @@ test_en goes low. The trim bench (`benches/trim.py`) runs exactly this on the wh
 every corner and mismatch seed, then holds the kept code at the corner's supply and
 temperature. It also prints the test path's own IM3 at the core's IF nodes (project row
 path_im3, at most -66 dBc) and the IF common mode in test mode.
+
+## Model
+
+`model/orpwell.sv` is a real-number SystemVerilog model of the macro for chip-level
+simulation: mixing by sign(LO), the core's gain and IF pole, the test path, the IF
+amplifier's polynomial a1 x + a3 x^3 of the trim code, the output pole that the IF load makes
+with the amplifier's output resistance, and the supply transfer. It reads its tables at run
+time (`+tables=FILE`); the model bench (`benches/model.py`) makes them at each corner from
+block runs of the transistors, runs the model in Icarus (the tester's trim search, the
+composed gain at every code, a whole-chain two-tone) and compares its conversion gain with
+the transistors' (the specification's model agreement row). `make model-tb` runs the
+model's self-checking testbench. The datasheet's section on the model gives what it leaves
+out.
 
 ## Layout
 
@@ -134,9 +153,7 @@ The DAC alone (`signoff run signoff/idac.toml`): DRC and LVS clean, the extracte
 <!-- end of results -->
 
 Open items (rows not met yet, parts not built yet, thin margins) are listed in
-`signoff/pending`: above all the real-number model, the layouts of ifamp and idac (so the
-IM3 rows run on the schematic, not extracted), the planted faults, the datasheet and the IF
-test pins.
+`signoff/pending`, which CI prints.
 
 ## Sign-off
 
@@ -149,8 +166,9 @@ with the planted layout fault). Each run's last line is its verdict, and only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the
 list of open items, `signoff/pending`, which CI prints.
 
-Also needed: xschem, ngspice (45), Magic, netgen, KLayout, GNU make, Python 3 with numpy,
-pytest and klayout, and the sky130A kit under `$PDK_ROOT`.
+Also needed: xschem, ngspice (45), Magic, netgen, KLayout, Icarus Verilog (13), GNU make,
+Python 3 with numpy, pytest and klayout (matplotlib for the datasheet's curves), and the
+sky130A kit under `$PDK_ROOT`.
 
 ## Commands
 
@@ -158,11 +176,12 @@ The main job, the whole macro at the typical corner with its results table:
 
     make chain
 
-The tests (netlists, layouts, the project's own tests, the centroid check, then every
-sign-off configuration):
+The tests (netlists, layouts, the project's own tests, the model's testbench, the centroid
+check, then every sign-off configuration):
 
     make test
 
-Outside CI: `make trim-compare` (IM3 against code through the test path with the LO
+Outside CI: `make datasheet` (the datasheet's tables and curves from the last sign-off
+runs), `make trim-compare` (IM3 against code through the test path with the LO
 stopped, beside the LO running with an RF two-tone, at tt, about 50 minutes on 4 cores) and
 the crossings of the specification's ranges (design note: corner crossings).
