@@ -1,30 +1,8 @@
 Orpwell noise: DSB noise figure, an estimate from .noise with the LO frozen in each phase
-* ngspice has no periodic noise analysis, and its devices are silent in transient, so the
-* noise figure of this clocked circuit is an ESTIMATE (nf_dsb_db), built as follows:
-*  (The kit's poly resistors do make noise in ngspice's .noise: a lone res_high_po W=1
-*  L=10 gave 7.75 nV/sqrt(Hz) at 25 C, the thermal noise of its about 3.6 kohm.)
-*  - Output noise: .noise at the IF (10 MHz) at if_out in each frozen phase (orpwell_pha,
-*    orpwell_phb: the on pair's tail at twice the running current, the off pair's tail
-*    off). The running LO spends half its time in each, so the two output noise powers are
-*    averaged. A frozen state also passes the gate side's low-frequency noise to the IF,
-*    which the switching would move to the LO's harmonics: that part makes the estimate
-*    pessimistic.
-*  - Conversion gain G = (2/pi) |H_gate(2.44 GHz)| |A_frozen(10 MHz)|: H_gate is the gate
-*    network's differential gain from the matched amplitude (half the source EMF) to the
-*    gates; A_frozen is the on pair's gain from the gates to if_out at the IF, driven by an
-*    ideal bench source through 1 uF onto the gates (the macro's own gate bias stays), the
-*    mean of the two phases' magnitudes. Both phases must show a gain (design review R1).
-*  - The 100 ohm source's noise at both sidebands (DSB) reaches the output as
-*    2 G^2 k T R_s in terms of the matched amplitude (whose noise PSD is k T R_s).
-*  - F = (N_out + 2 G^2 k T R_s) / (2 G^2 k T R_s), N_out the mean output noise power,
-*    computed by noise_post.py (measure.noise). N_out holds the source's own noise at the
-*    IF only, which the 10 pF DC blocks make negligible.
-*  - Contributions: each phase's .noise also lists every device's own output density
-*    (pts_per_summary), written to noise_pha.txt and noise_phb.txt; noise_post.py sums
-*    their powers by group (RF pairs, RF tails, IF loads, CMFB share and amplifier, IF
-*    amplifier and DAC, resistors of the core, the test path and the bench, the rest) and
-*    prints each group's share of the output noise power at 10 MHz, phases averaged.
-* Trim code 15. The .noise run uses ngspice's default sparse solver (KLU breaks .noise).
+* ------------------------------------------------------------------
+* noise.sp  DSB noise figure estimate, LO frozen in each phase
+* ------------------------------------------------------------------
+* The .noise run needs ngspice's default sparse solver: KLU breaks .noise.
 .include ../spice/orpwell.spice
 .include env.spice
 

@@ -474,7 +474,10 @@ with ``benches/noise_post.py``). The output noise is taken at 10 MHz at if_out i
 frozen phase (the on pair's tail at twice the running current, the off pair's tail off),
 and the two powers are averaged, since the running LO spends half its time in each. A
 frozen state also passes the gate side's low-frequency noise to the IF, which the switching
-would move to the LO's harmonics, so that part makes the estimate pessimistic.
+would move to the LO's harmonics, so that part makes the estimate pessimistic. The bench
+runs at trim code 15. The kit's poly resistors do make noise in ngspice's .noise (a lone
+res_high_po W=1 L=10 gave 7.75 nV/sqrt(Hz) at 25 C, the thermal noise of its about
+3.6 kohm).
 
 The conversion gain is G = (2/pi) H_gate A_frozen, magnitudes at 2.44 GHz and 10 MHz. H_gate is the gate
 network's gain from the matched amplitude to the gates, and A_frozen the on pair's gain
