@@ -8,11 +8,11 @@ vdd vdd 0 dc {vdd}
 iref vdd iref 10u
 xbias iref vbtail vbtail2 vbrf vcmref vbload vbn vbcas vbmain vbaux vbp_dac vdd 0 bias
 
-* ---- IF source, the core's shunt half (0.47 kohm) a side about 0.9 V ----
+* ---- IF source, the core's shunt half (0.54 kohm) a side about 0.9 V ----
 vsp sp 0 dc 0.9 ac 0.5
 vsn sn 0 dc 0.9 ac 0.5 180
-xrsp sp in_p 0 sky130_fd_pr__res_high_po_5p73 W=5.73 L=7 mult=1 m=1
-xrsn sn in_n 0 sky130_fd_pr__res_high_po_5p73 W=5.73 L=7 mult=1 m=1
+xrsp sp in_p 0 sky130_fd_pr__res_high_po_5p73 W=5.73 L=8.4 mult=1 m=1
+xrsn sn in_n 0 sky130_fd_pr__res_high_po_5p73 W=5.73 L=8.4 mult=1 m=1
 
 * ---- amplifier and load, 2 pF || 10 kohm to 0.75 V ----
 xamp in_p in_n out auxs vbn vbcas vbmain vbaux vdd 0 ifamp

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# noise_post.py  DSB noise figure estimate from the noise deck
+# noise_post.py  noise figure estimate and contributions by group
 # ------------------------------------------------------------------
 
 import math

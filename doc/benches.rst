@@ -322,7 +322,7 @@ design note (trim through the test path and with the LO running).
 
 The IF amplifier bench (``benches/ifamp_cell.sp``) runs the drawn cell alone, biased by the
 bias leaf from 10 uA into iref, with auxs open (the DAC at code 0). The source stands for
-the core's IF impedance, 0.47 kohm of res_high_po a side (the core's shunt half) about
+the core's IF impedance, 0.54 kohm of res_high_po a side (the core's shunt half) about
 0.9 V, and the load is 2 pF in parallel with 10 kohm to a fixed 0.75 V. The output must sit within 0.45-1.05 V at the
 operating point, or else no figure is printed, since a lost bias would otherwise pass as a
 low gain.

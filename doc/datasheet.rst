@@ -35,15 +35,15 @@ and DAC extracted, other leaves schematic); Section 6 gives every row at every c
      - Worst corner or seed
      - Limit
    * - Conversion gain, -40 dBm, composed
-     - 25.9 dB
-     - 23.4 dB (ff_hot)
+     - 26.0 dB
+     - 23.5 dB (ff_hot)
      - at least 20 dB at tt, 18 dB at every corner
    * - IF amplifier IM3 after trim, 100 mV a tone
-     - -79.9 dBc
+     - -80.0 dBc
      - -69.1 dBc (ff_cold, seed 6)
      - at most -50 dBc
    * - IM3 with the code held at the corner
-     - -79.9 dBc
+     - -80.0 dBc
      - -49.6 dBc (ss_hot, seed 4)
      - at most -44 dBc
    * - Supply rejection, 100 kHz to 10 MHz
@@ -51,7 +51,7 @@ and DAC extracted, other leaves schematic); Section 6 gives every row at every c
      - -25.4 dB (ff_hot)
      - at most -20 dB
    * - Supply power, LO running
-     - 6.39 mW
+     - 6.13 mW
      - --
      - at most 10 mW
    * - DSB noise figure, estimate
@@ -59,12 +59,12 @@ and DAC extracted, other leaves schematic); Section 6 gives every row at every c
      - --
      - 8 dB (stretch, not met)
    * - Whole-chain IIP3 on the model
-     - -18.4 dBm
-     - -18.8 dBm (ff_cold)
+     - -17.0 dBm
+     - -17.4 dBm (ff_cold)
      - -12 dBm (stretch, not met)
    * - Model's conversion gain against the transistors
      - 0.017 dB
-     - 0.025 dB (ff_cold)
+     - 0.026 dB (ff_cold)
      - at most 1 dB
 
 Block diagram
@@ -285,10 +285,13 @@ therefore keeps a lower code than the transistors do (Figure 7.1), and its IM3 a
 whole-chain IIP3 are estimates; the IM3 rows are judged on the transistors alone. Below
 about 3 MHz of IF the model reads high by the missing high-pass.
 
-At the five corners the model's composed gain lies within 0.015 to 0.025 dB of the
+At the five corners the model's composed gain lies within 0.015 to 0.026 dB of the
 transistors' at every code (model bench). Its trim search keeps code 8 at every corner,
 where the transistors' keeps code 10 (Figure 7.1), and its whole-chain IIP3 after that
-trim is -17.8 to -18.8 dBm, set by the RF pairs' cubic.
+trim is -16.7 to -17.4 dBm, set by the RF pairs' cubic. The transistors themselves, with
+the LO running and a -40 dBm two-tone at code 10, read an IM3 of -51.9 dBc at tt (about
+-14.1 dBm of IIP3; a run outside CI, design note: core gain cut at the IF shunt), so the
+model's free-source-node cubic reads the pairs about 3 dB less linear than they are.
 
 The self-checking testbench (model/orpwell_tb.sv, ``make model-tb``, part of ``make
 test``) checks that code 0 leaves no auxiliary term, that supply ripple reaches if_out at

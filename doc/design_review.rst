@@ -239,8 +239,8 @@ added W1 to W9. Each is kept here as above.
      - At -40 dBm the IF amplifier's input carries about 146 mV, 11 dB above the trim
        level; the chain compresses by 1 dB near -30 dBm.
      - moderate
-     - The IF shunt cut to about 0.47 kohm a side (R1): conversion gain 25.9 dB at tt,
-       23.4-27.6 dB over the corners; a -40 dBm tone leaves 88 mV at if_out at tt (design
+     - The IF shunt cut to about 0.54 kohm a side (R1): conversion gain 26.0 dB at tt,
+       23.6-27.4 dB over the corners; a -40 dBm tone leaves 89 mV at if_out at tt (design
        note: core gain cut at the IF shunt).
      - CI: chain (rows conv_gain_typ, conv_gain); model (stretch row iip3_model).
    * - W5
@@ -268,10 +268,10 @@ added W1 to W9. Each is kept here as above.
    * - W8
      - The RF pairs' 1/f noise is most of the noise estimate.
      - moderate
-     - RF pairs at 90/0.3 (6 times the gate area) with the gate MIM retuned (R2): their
-       share of the output noise fell from 82 % to 13 %, but after the gain cut the IF
-       amplifier's own noise is 76 % of it, and the estimate is 14.7 dB at tt (design
-       note: noise after the gain cut; V3).
+     - RF pairs at 60/0.3 (4 times the gate area) with the gate MIM retuned (R2): their
+       share of the output noise fell from 82 % to 18 %, but after the gain cut the IF
+       amplifier's own noise is 71 % of it, and the estimate is 14.7 dB at tt (design
+       notes: RF pair gate area, noise after the gain cut; V3).
      - CI: noise at tt, the shares by group printed (stretch row nf_dsb, unmet).
    * - W9
      - The IF amplifier's cancellation holds over a narrow output range (100-120 mV a
@@ -284,14 +284,17 @@ added W1 to W9. Each is kept here as above.
 Revision 3: the gain cut, the RF pairs, the test path and the model
 ---------------------------------------------------------------------
 
-Revision 3 changes the architecture in five places: the IF shunt halves at about 0.47 kohm
-(the IF node near 0.42 kohm a side and the conversion gain near 26 dB, R1), the RF pairs at
-90/0.3 with the gate MIM retuned (R2), the test path at 8 kohm with a 200/0.35 switch (R3),
+Revision 3 changes the architecture in five places: the IF shunt halves at about 0.54 kohm
+(the IF node near 0.49 kohm a side and the conversion gain near 26 dB, R1), the RF pairs at
+60/0.3 with the gate MIM retuned (R2), the test path at 8 kohm with a 200/0.35 switch (R3),
 the model and its tables (R4) and the model bench (R5). These changes, with C1 to C4 and
 those of revision 2 as built, were reviewed as the specification asks, by a reader who had
 no part in them and got only the requirements, the plan and the list of changes; the
 reader worked each case by hand and with decks of single kit devices, and simulated none of
-the project's circuits. The findings are kept below as above.
+the project's circuits. The review was held on the 90/0.3 pairs with 0.47 kohm shunt
+halves; the 60/0.3 pairs (same noise estimate, 2.2 dB less core IM3, 0.26 mW less power;
+design note: RF pair gate area) replaced them afterwards. The findings are kept below as
+above.
 
 .. list-table::
    :header-rows: 1
@@ -308,8 +311,8 @@ the project's circuits. The findings are kept below as above.
        -43.7 dBc at 0.78 V in a deck of the path alone at 0.39 V a tone a pin.
      - serious
      - Each switch's well on its IF-side terminal (no body effect). The trim bench then
-       reads the path at -83.9 dBc at ss_cold (was -70.6 dBc) and -93.4 dBc at tt (design
-       note: iftest switch well).
+       read the path at -83.9 dBc at ss_cold (was -70.6 dBc) and -93.4 dBc at tt, with the
+       90/0.3 pairs (design note: iftest switch well).
      - CI: trim, the project rows path_im3 (every corner) and path_im3_mismatch (every
        seed at every corner), at most -66 dBc.
    * - V2
@@ -325,7 +328,8 @@ the project's circuits. The findings are kept below as above.
        core_c3 printed.
    * - V3
      - The noise figure stretch row is out of reach at this gain split: with the IF
-       amplifier 76 % of the output noise, a noiseless IF amplifier would still leave 8.5 dB.
+       amplifier 76 % of the output noise (90/0.3 pairs), a noiseless IF amplifier would
+       still leave 8.5 dB.
      - moderate
      - The trade is stated: the gain is kept near 26 dB for the IF amplifier's cancelled
        range, and the noise figure row stands unmet with its attempts (design notes: core
@@ -356,10 +360,10 @@ the project's circuits. The findings are kept below as above.
      - minor
      - The chain bench refers the gain to the matched amplitude (4.472 mV at -40 dBm) and
        prints the loaded pin's amplitude beside it. The model bench prints the pair's gm1
-       (5.39 mS, frozen phase A, tt) and the gate network's gain over the matched amplitude
-       (13.9 dB), so the bound can be recomputed from every run; with 0.42 kohm a side they
-       give 17.0 dB against the transient's 18.5 dB, and the 1.5 dB between a frozen phase
-       and the switched core is not explained here.
+       and the gate network's gain over the matched amplitude, so the bound can be
+       recomputed from every run; with the 90/0.3 pairs (5.39 mS, 13.9 dB, 0.42 kohm a
+       side, tt) they gave 17.0 dB against the transient's 18.5 dB, and the 1.5 dB between
+       a frozen phase and the switched core is not explained here.
      - CI: chain (core_gain_db, rf_pin_mv); model (pair_gm1_ms, gate_gain_db).
 
 Feedback loops and self-biased blocks

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# noise.py  DSB noise figure from frozen-phase output noise
+# noise.py  DSB noise figure and noise contributions by group
 # ------------------------------------------------------------------
 
 from __future__ import annotations

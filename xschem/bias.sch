@@ -133,7 +133,7 @@ C {lab_pin.sym} 20 570 0 0 {name=l49 lab=vbrf}
 C {lab_pin.sym} -20 600 0 0 {name=l50 lab=vbrf}
 C {lab_pin.sym} 20 630 0 0 {name=l51 lab=yrf}
 C {lab_pin.sym} 20 600 0 0 {name=l52 lab=vss}
-T {MN5: RF device replica 1/0.15 at 10 uA/um, the on-phase density: vbrf is yrf plus its Vgs (body on vss)} 40 540 0 0 0.2 0.2 {}
+T {MN5: RF gate level, 1/0.15 at 10 uA/um: vbrf is yrf plus its Vgs (body on vss); a scaled copy of the 60/0.3 pairs would cost the tail its margin at ss_cold} 40 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MN11 L=0.5 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -16,7 +16,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RTP W=1 L=24 model=res_high_po 
 C {devices/lab_pin.sym} 0 270 0 0 {name=l1 sig_type=std_logic lab=ift_p}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l2 sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {R_T of if_p, about 8 kohm: 16x the core's IF impedance (0.35-0.5 kohm), so the amplifier is driven from the core's own impedance; 0.4 V a pin at the trim} 40 240 0 0 0.2 0.2 {}
+T {R_T of if_p, about 8 kohm: 14x or more the core's IF impedance (0.41-0.57 kohm), so the amplifier is driven from the core's own impedance; 0.34 V a pin at the trim} 40 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=RTN W=1 L=24 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 270 0 0 {name=l4 sig_type=std_logic lab=ift_n}
 C {devices/lab_pin.sym} 400 330 0 0 {name=l5 sig_type=std_logic lab=tn}

@@ -19,7 +19,7 @@ C {devices/iopin.sym} -300 400 0 0 {name=p11 lab=vbtail_a}
 C {devices/iopin.sym} -300 440 0 0 {name=p12 lab=vbtail_b}
 C {devices/iopin.sym} -300 480 0 0 {name=p13 lab=vdd}
 C {devices/iopin.sym} -300 520 0 0 {name=p14 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.3 W=90 nf=18 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.3 W=60 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -28,8 +28,8 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=if_p}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=rfg_p}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {M1 pair A, rfg_p to if_p. 90/0.3, 27 um2 of gate: the 1/f noise falls with area, and a larger gate leaves no shunt MIM to tune 2.44 GHz; 300 uA on at 3.3 uA/um sits sa 18 mV above the replica level} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.3 W=90 nf=18 mult=1
+T {M1 pair A, rfg_p to if_p. 60/0.3, 18 um2 of gate for less 1/f noise; wider costs core IM3 (weaker inversion), longer costs tail margin; 300 uA on at 5 uA/um} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.3 W=60 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=rfg_n}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {M2 pair A, rfg_n to if_n; matched to M1 (separate instance)} 440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 L=0.3 W=90 nf=18 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 L=0.3 W=60 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=rfg_n}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l11 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {M3 pair B, rfg_n to if_p (drains crossed: IF = sign(LO) x RF)} 840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M4 L=0.3 W=90 nf=18 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M4 L=0.3 W=60 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -87,11 +87,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=CLb model=cap_mim_m3_1 W=20 
 C {devices/lab_pin.sym} 400 270 0 0 {name=l27 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 400 330 0 0 {name=l28 sig_type=std_logic lab=lo_b}
 T {C_LO of pair B, as CLa} 440 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=CGp model=cap_mim_m3_1 W=5.9 L=5.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=CGp model=cap_mim_m3_1 W=9.45 L=9.45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 270 0 0 {name=l29 sig_type=std_logic lab=rfg_p}
 C {devices/lab_pin.sym} 800 330 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {gate shunt MIM, about 75 fF: with the 90/0.3 gates (about 0.34 pF) it resonates with the 10 nH L_G at 2.44 GHz} 840 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=CGn model=cap_mim_m3_1 W=5.9 L=5.9 MF=1 spiceprefix=X}
+T {gate shunt MIM, about 0.18 pF: with the 60/0.3 gates (about 0.23 pF) it resonates with the 10 nH L_G at 2.44 GHz} 840 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=CGn model=cap_mim_m3_1 W=9.45 L=9.45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 270 0 0 {name=l31 sig_type=std_logic lab=rfg_n}
 C {devices/lab_pin.sym} 1200 330 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {gate shunt MIM of rfg_n, as CGp} 1240 340 0 0 0.2 0.2 {}
@@ -145,12 +145,12 @@ C {devices/lab_pin.sym} 1180 600 0 0 {name=l52 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 1220 630 0 1 {name=l53 sig_type=std_logic lab=if_n}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l54 sig_type=std_logic lab=vdd}
 T {CMFB share of if_n, as MCp} 1240 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 600 0 0 {name=RSp W=5.73 L=7 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 600 0 0 {name=RSp W=5.73 L=8.4 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 570 0 0 {name=l55 sig_type=std_logic lab=if_p}
 C {devices/lab_pin.sym} 1600 630 0 0 {name=l56 sig_type=std_logic lab=cm}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l57 sig_type=std_logic lab=vss}
-T {IF shunt half, about 0.47 kohm: the IF node at about 0.43 kohm a side sets 26 dB of conversion gain at tt; wide for matching of the cm sense} 1640 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 600 0 0 {name=RSn W=5.73 L=7 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {IF shunt half, about 0.54 kohm: it sets the IF node near 0.49 kohm a side, 26 dB of conversion gain at tt; wide for matching of the cm sense} 1640 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 600 0 0 {name=RSn W=5.73 L=8.4 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 570 0 0 {name=l58 sig_type=std_logic lab=cm}
 C {devices/lab_pin.sym} 2000 630 0 0 {name=l59 sig_type=std_logic lab=if_n}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l60 sig_type=std_logic lab=vss}

@@ -29,13 +29,13 @@ have their own tests (`tests/`); planted faults are in `tests/faults/`. The data
 
 ## Design
 
-- rfcore: two nfet_01v8 pairs (90/0.3 per device, 27 um2 of gate against their flicker
+- rfcore: two nfet_01v8 pairs (60/0.3 per device, 18 um2 of gate against their flicker
   noise, about 600 uA in a pair's on phase), one tail per pair, C_LO of about 0.8 pF from
   each LO buffer to its pair's source node with a small MIM from that node to vss (the node
   takes about 0.85 of the buffer's swing), a shunt MIM at each gate so that the 10 nH gate
   inductor resonates near 2.44 GHz, PMOS loads with a 25 % share under common-mode
-  feedback, and a res_high_po shunt of about 0.47 kohm a side whose midpoint is the
-  common-mode sense. The shunt sets the IF node near 0.42 kohm a side and the conversion
+  feedback, and a res_high_po shunt of about 0.54 kohm a side whose midpoint is the
+  common-mode sense. The shunt sets the IF node near 0.49 kohm a side and the conversion
   gain near 26 dB, so that a -40 dBm tone stays inside the IF amplifier's cancelled range.
 - lobuf: an AC-coupled split-gate first stage (n gate from a resistor-fed replica, p gate
   self-biased from its own output), an AC-coupled second stage, then two inverters; no
@@ -117,32 +117,32 @@ The whole macro (`signoff run signoff/orpwell.toml`), every corner and mismatch 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| conversion gain at typical, on transistors, composed | at least 20 | 25.866 | dB | tt | 25.866 | 25.866 | met on the schematic |
-| conversion gain at every corner, on transistors, composed | at least 18 | 23.351 | dB | ff_hot | 23.351 | 27.548 | met on the schematic |
-| IF amplifier IM3 after trim, at the trim condition (25 C, 1.5 V), extracted | at most -50 | -75.25 | dBc | ff_cold | -79.87 | -75.25 | met on the schematic |
-| IF amplifier IM3 after trim, at the trim condition, each mismatch seed at each process corner | at most -50 | -69.12 | dBc | ff_cold sample 6 | -84.77 | -69.12 | met on the schematic |
-| IF amplifier IM3 with the trim code held at the corner's supply and temperature, extracted | at most -44 | -51.61 | dBc | ss_hot | -79.87 | -51.61 | met on the schematic |
-| IF amplifier IM3 with the trim code held, each mismatch seed at each corner | at most -44 | -49.61 | dBc | ss_hot sample 4 | -78.86 | -49.61 | met on the schematic |
-| code-0 IM3 minus trimmed IM3 at the trim condition, extracted | at least 6 | 25.53 | dB | ff_cold | 25.53 | 30.41 | met on the schematic |
-| code-0 IM3 minus trimmed IM3 at the trim condition, each mismatch seed at each process corner | at least 6 | 18.99 | dB | ff_cold sample 6 | 18.99 | 34.68 | met on the schematic |
-| VDD to IF output, worst from 100 kHz to 10 MHz and over both frozen LO phases; an .ac estimate | at most -20 | -25.436 | dB | ff_hot | -27.198 | -25.436 | met on the schematic |
-| supply power with the LO running, on transistors | at most 10 | 6.3889 | mW | tt | 6.3889 | 6.3889 | met on the schematic |
-| magnitude of the model's conversion gain minus the transistors' at the same corner | at most 1 | 0.025 | dB | ff_cold | 0.015 | 0.025 | met on the schematic |
-| phase margin of the core's common-mode feedback loop, LO frozen in each phase, worst phase | at least 60 | 70.929 | deg | ss_cold | 70.929 | 79.546 | met on the schematic |
-| from a 1 us supply ramp with every node at 0 V: time until the IF common mode and the IF output are within 10 mV of their final values | at most 10 | 4.9589 | us | ss_cold | 3.0582 | 4.9589 | met on the schematic |
-| DSB noise figure, an estimate from .noise with the LO frozen in each phase | at most 8 | 14.771 | dB | tt | 14.771 | 14.771 | missed on the schematic (stretch) |
-| whole-chain IIP3 after trim on the model, referred to 100 ohm | at least -12 | -18.82 | dBm | ff_cold | -18.82 | -17.82 | missed on the schematic (stretch) |
-| IM3 of the IF test path alone at the core's IF nodes, worst over the trim sweep and the held run | at most -66 | -83.85 | dBc | ss_cold | -103.74 | -83.85 | met on the schematic |
-| IM3 of the IF test path alone, each mismatch seed at each corner (the trim bench's own runs) | at most -66 | -81.1 | dBc | ss_hot sample 10 | -105.49 | -81.1 | met on the schematic |
-| -3 dB frequency of the core's differential IF node, IF amplifier connected, LO frozen in each phase, worst phase | at least 80 | 579.35 | MHz | ss_cold | 579.35 | 865.82 | met on the schematic |
+| conversion gain at typical, on transistors, composed | at least 20 | 25.952 | dB | tt | 25.952 | 25.952 | met on the schematic |
+| conversion gain at every corner, on transistors, composed | at least 18 | 23.543 | dB | ff_hot | 23.543 | 27.382 | met on the schematic |
+| IF amplifier IM3 after trim, at the trim condition (25 C, 1.5 V), extracted | at most -50 | -75.2 | dBc | ff_cold | -80.01 | -75.2 | met on the schematic |
+| IF amplifier IM3 after trim, at the trim condition, each mismatch seed at each process corner | at most -50 | -69.14 | dBc | ff_cold sample 6 | -84.79 | -69.14 | met on the schematic |
+| IF amplifier IM3 with the trim code held at the corner's supply and temperature, extracted | at most -44 | -51.61 | dBc | ss_hot | -80.01 | -51.61 | met on the schematic |
+| IF amplifier IM3 with the trim code held, each mismatch seed at each corner | at most -44 | -49.61 | dBc | ss_hot sample 4 | -78.91 | -49.61 | met on the schematic |
+| code-0 IM3 minus trimmed IM3 at the trim condition, extracted | at least 6 | 25.47 | dB | ff_cold | 25.47 | 30.53 | met on the schematic |
+| code-0 IM3 minus trimmed IM3 at the trim condition, each mismatch seed at each process corner | at least 6 | 19 | dB | ff_cold sample 6 | 19 | 34.7 | met on the schematic |
+| VDD to IF output, worst from 100 kHz to 10 MHz and over both frozen LO phases; an .ac estimate | at most -20 | -25.432 | dB | ff_hot | -27.198 | -25.432 | met on the schematic |
+| supply power with the LO running, on transistors | at most 10 | 6.13 | mW | tt | 6.13 | 6.13 | met on the schematic |
+| magnitude of the model's conversion gain minus the transistors' at the same corner | at most 1 | 0.026 | dB | ff_cold | 0.015 | 0.026 | met on the schematic |
+| phase margin of the core's common-mode feedback loop, LO frozen in each phase, worst phase | at least 60 | 71.591 | deg | ss_cold | 71.591 | 79.954 | met on the schematic |
+| from a 1 us supply ramp with every node at 0 V: time until the IF common mode and the IF output are within 10 mV of their final values | at most 10 | 5.0134 | us | ss_cold | 3.116 | 5.0134 | met on the schematic |
+| DSB noise figure, an estimate from .noise with the LO frozen in each phase | at most 8 | 14.738 | dB | tt | 14.738 | 14.738 | missed on the schematic (stretch) |
+| whole-chain IIP3 after trim on the model, referred to 100 ohm | at least -12 | -17.35 | dBm | ff_cold | -17.35 | -16.67 | missed on the schematic (stretch) |
+| IM3 of the IF test path alone at the core's IF nodes, worst over the trim sweep and the held run | at most -66 | -83.82 | dBc | ss_cold | -103.78 | -83.82 | met on the schematic |
+| IM3 of the IF test path alone, each mismatch seed at each corner (the trim bench's own runs) | at most -66 | -80.91 | dBc | ss_hot sample 10 | -105.51 | -80.91 | met on the schematic |
+| -3 dB frequency of the core's differential IF node, IF amplifier connected, LO frozen in each phase, worst phase | at least 80 | 531.03 | MHz | ss_cold | 531.03 | 791.84 | met on the schematic |
 | share of 25-75 ns in which both RF pairs conduct (each above 10 % of the mean on-pair current), LO running | at most 5 | 0 | % | tt | 0 | 0 | met on the schematic |
-| highest pair-source voltage (the RF tail's Vds) with the LO running | at most 1.8 | 1.6043 | V | ff_hot | 1.3139 | 1.6043 | met on the schematic |
+| highest pair-source voltage (the RF tail's Vds) with the LO running | at most 1.8 | 1.6425 | V | ff_hot | 1.372 | 1.6425 | met on the schematic |
 
 The IF amplifier alone (`signoff run signoff/ifamp.toml`): DRC and LVS clean, the extracted cell biased by the bias leaf's schematic from a 10 uA iref.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| IF amplifier gain at 10 MHz into 2 pF \|\| 10 kohm, from 0.47 kohm a side, trim code 0, the cell alone | at least 9.2 | 10.011 | dB | ss_hot | 10.011 | 12.47 | met on the schematic |
+| IF amplifier gain at 10 MHz into 2 pF \|\| 10 kohm, from 0.54 kohm a side, trim code 0, the cell alone | at least 9.2 | 10.011 | dB | ss_hot | 10.011 | 12.47 | met on the schematic |
 
 The DAC alone (`signoff run signoff/idac.toml`): DRC and LVS clean, the extracted cell biased by the bias leaf's schematic from a 10 uA iref.
 

@@ -13,8 +13,8 @@
   below the IF node, so the well's junctions stay reverse-biased. The well's capacitance to
   the substrate is not in the schematic model and will add to the IF node once the cell is
   drawn (a few tens of fF against a pole of 0.9 GHz or more).
-- Result: trim bench, schematic of iftest and the other leaves, IF amplifier and DAC
-  extracted, --samples 0: path_im3_dbc -83.85 dBc at ss_cold (was -70.56 dBc) and -93.41 dBc
+- Result: trim bench with the 90/0.3 RF pairs of the time, schematic of iftest and the
+  other leaves, IF amplifier and DAC extracted, --samples 0: path_im3_dbc -83.85 dBc at ss_cold (was -70.56 dBc) and -93.41 dBc
   at tt; im3_trim_dbc -79.05 and -79.87 dBc, im3_held_dbc -67.27 and -79.87 dBc, kept code
   10 at both.
 - Runs: the trim bench at ss_cold and tt in a copy of the tree with the well change; the
