@@ -516,18 +516,26 @@ and temperature, once where the two are the same.
      - The IF amplifier with its DAC and the bias leaf alone, the four gates forced about
        their bias nodes at their 10 MHz shares of a differential input, at every code.
        Held: if_out held at its operating point through 1 ohm, the output current over
-       +-60 mV, fitted by an odd polynomial to the fifth power for gm1 and gm3. Free: if_out
+       +-100 mV, fitted by an odd polynomial to the fifth power for gm1 and gm3. Free: if_out
        into 10 kohm over +-8 mV, the slope a1. Then a3 = gm3 a1 / gm1. The operating point
        must repeat the whole macro's within 1 mV.
    * - ``model/misc.sp``
      - .ac from 100 kHz to 5 GHz: the test path's gain onto the IF nodes at 10 MHz (test_en
        high, LO stopped), the supply transfer (worst over 100 kHz to 10 MHz, both frozen
        phases, codes 0 and 15), and the IF nodes' impedance in each frozen phase, whose
-       -3 dB points (their mean) give the core's pole.
+       -3 dB points (their mean) give the core's pole; an .ac at 2.48 GHz gives the gate
+       network's gain over the matched amplitude (phase A).
+   * - ``model/core_dc.sp``
+     - The whole macro with the LO frozen in phase A, the gate pins forced about vbrf by a
+       differential source and the IF nodes held at their operating point through 1 ohm:
+       the differential drain current over +-60 mV, fitted by an odd polynomial for the on
+       pair's gm1 and gm3. The core's cubic in the tables is gm3 / gm1 times the square of
+       the gate network's gain.
    * - ``model/core_tran.sp``
      - The chain bench's transient (LO running, -40 dBm at 2.48 GHz, 75 ns): the 40 MHz
-       amplitude at the IF nodes over the matched amplitude, at code 0 for the table and
-       at the kept code for the comparison.
+       amplitude at the IF nodes over the matched amplitude, at code 0 for the table (with
+       the tone's own compression by the core's cubic taken out) and at the kept code for
+       the comparison.
 
 The model then runs the tester's trim search with the tables at the trim condition (16
 codes, 100 mV a tone at if_out through the test path) and keeps the code of lowest IM3.
@@ -561,3 +569,6 @@ below.
        and the supply transfer of the tables.
    * - out_dc_v, iref_pin_v, rfg_dc_v
      - The operating points of if_out, the iref pin and the RF gate pins.
+   * - pair_gm1_ms, pair_iip3_gate_mv, gate_gain_db, core_c3
+     - The on pair's gm1 and its input intercept at the gates, the gate network's gain and
+       the core's cubic of the tables.

@@ -24,8 +24,8 @@ The IF amplifier and the DAC are drawn and extracted; the other blocks are schem
 real-number SystemVerilog model (model/orpwell.sv) serves chip-level simulation; its
 parameters come from block runs of the transistors at each corner.
 
-The main figures are listed below, from the whole sign-off run of Section 6 (IF amplifier
-and DAC extracted, other leaves schematic); Section 6 gives every row at every corner.
+The main figures are listed below, from the whole sign-off run of Section 5 (IF amplifier
+and DAC extracted, other leaves schematic); Section 5 gives every row at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +88,8 @@ Pins
 
 Each pin is listed with its type, direction and allowed range; the layout follows the pin
 lists of the sky130 analog IP of RTimothyEdwards/sky130_ef_ip__rdac3v_8bit (its CACE pin
-description).
+description). The DC levels are operating points from the model bench of the whole
+sign-off run (rfg_dc_v, out_dc_v, iref_pin_v; schematic, IF amplifier extracted).
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +102,7 @@ description).
    * - rfg_p, rfg_n
      - signal, RF
      - input
-     - DC set inside (see Table 6.1, rfg_dc_v); -40 dBm nominal, 100 ohm differential source
+     - DC set inside, 1.13 V at tt (1.06-1.21 V over the corners); -40 dBm nominal, 100 ohm differential source
      - RF inputs at the pair gates, each with its shunt MIM inside; the series gate inductors (L_G up to 10 nH, Q 10 or better) stand outside
    * - lo_p, lo_n
      - signal, LO
@@ -111,12 +112,12 @@ description).
    * - if_out
      - signal, analog
      - output
-     - 0 to vdd; operating point near 0.75 V
+     - 0 to vdd; operating point 0.75 V at tt (0.74-0.76 V over the corners)
      - IF output, single-ended, for 2 pF in parallel with 10 kohm returned to 0.75 V
    * - iref
      - bias
      - input (current)
-     - 10 uA into the pin; the pin sits near the value iref_pin_v of Table 6.1
+     - 10 uA into the pin, which sits at 0.63 V at tt (0.59-0.67 V over the corners)
      - bias current from the SoC's reference
    * - trim0 .. trim3
      - digital
@@ -147,7 +148,7 @@ description).
 Operating conditions
 ====================
 
-The characteristics of Section 6 hold over the following conditions, which are the
+The characteristics of Section 5 hold over the following conditions, which are the
 specification's corners.
 
 .. list-table::
@@ -207,10 +208,10 @@ and gate nothing.
 Typical performance curves
 ==========================
 
-The curves are drawn by doc/datasheet.py from the same sign-off run as Section 6 (``make
+The curves are drawn by doc/datasheet.py from the same sign-off run as Section 5 (``make
 datasheet``).
 
-Figure 7.1 gives IM3 against the trim code at the trim condition (25 C, 1.5 V, 100 mV a
+Figure 6.1 gives IM3 against the trim code at the trim condition (25 C, 1.5 V, 100 mV a
 tone at if_out, through the test path) at the five process corners, on the transistors
 (trim bench, IF amplifier and DAC extracted) and on the model (its own trim search).
 
@@ -218,7 +219,7 @@ tone at if_out, through the test path) at the five process corners, on the trans
 
    IM3 against trim code.
 
-Figure 7.2 gives the conversion gain at -40 dBm against the IF frequency at the kept code:
+Figure 6.2 gives the conversion gain at -40 dBm against the IF frequency at the kept code:
 the transistors' composed estimate (the core's 40 MHz transient gain scaled by the IF
 node's impedance with the LO frozen, times the IF amplifier's .ac gain into its load) and
 the model (whole-chain runs in Icarus at each IF). Note that the conversion gain row
@@ -231,7 +232,7 @@ model read high (about 1 dB at 40 MHz, 5 dB at 80 MHz).
 
    Conversion gain against IF frequency.
 
-Figure 7.3 gives the supply transfer from vdd to if_out, an .ac estimate with the LO
+Figure 6.3 gives the supply transfer from vdd to if_out, an .ac estimate with the LO
 frozen, the worst of both phases and codes 0 and 15; the band of the supply rejection row
 (100 kHz to 10 MHz) is shaded.
 
@@ -281,13 +282,13 @@ output stage's own distortion, the nonlinear gate capacitance of the auxiliary p
 test path's distortion and the input coupling's high-pass (near 0.9 MHz). The RF pairs'
 cubic is taken with their source node free, which reads them somewhat less linear than
 the running core, whose source node C_LO holds at the RF. Its trim search
-therefore keeps a lower code than the transistors do (Figure 7.1), and its IM3 and
+therefore keeps a lower code than the transistors do (Figure 6.1), and its IM3 and
 whole-chain IIP3 are estimates; the IM3 rows are judged on the transistors alone. Below
 about 3 MHz of IF the model reads high by the missing high-pass.
 
 At the five corners the model's composed gain lies within 0.015 to 0.026 dB of the
 transistors' at every code (model bench). Its trim search keeps code 8 at every corner,
-where the transistors' keeps code 10 (Figure 7.1), and its whole-chain IIP3 after that
+where the transistors' keeps code 10 (Figure 6.1), and its whole-chain IIP3 after that
 trim is -16.7 to -17.4 dBm, set by the RF pairs' cubic. The transistors themselves, with
 the LO running and a -40 dBm two-tone at code 10, read an IM3 of -51.9 dBc at tt (about
 -14.1 dBm of IIP3; a run outside CI, design note: core gain cut at the IF shunt), so the
@@ -335,7 +336,7 @@ Application information
 Bias current
    iref takes 10 uA from the SoC's reference into the gate of an NMOS mirror (W/L 32/4)
    whose drain returns to the pin through a resistor; every bias of the macro is mirrored
-   from it. The gains and IM3 figures of Section 6 hold at
+   from it. The gains and IM3 figures of Section 5 hold at
    10 uA; the trim is valid only at the current it was made with.
 
 LO level

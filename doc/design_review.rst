@@ -312,7 +312,8 @@ above.
      - serious
      - Each switch's well on its IF-side terminal (no body effect). The trim bench then
        read the path at -83.9 dBc at ss_cold (was -70.6 dBc) and -93.4 dBc at tt, with the
-       90/0.3 pairs (design note: iftest switch well).
+       90/0.3 pairs (design note: iftest switch well); -83.8 dBc at ss_cold and -80.9 dBc at
+       the worst seed in the whole sign-off with the 60/0.3 pairs.
      - CI: trim, the project rows path_im3 (every corner) and path_im3_mismatch (every
        seed at every corner), at most -66 dBc.
    * - V2

@@ -48,8 +48,8 @@ have their own tests (`tests/`); planted faults are in `tests/faults/`. The data
   4 x 8 array inside a ring of dummy units, every bit's centroid on the array's centre; a
   series switch and an inverter per bit.
 - iftest: per side an 8 kohm res_high_po from the test pin and an lvt PMOS switch
-  (200/0.35) onto the core's IF node, closed by test_en; open, it adds about 60 fF to each
-  IF node.
+  (200/0.35, its well on the IF node) onto the core's IF node, closed by test_en; open, it
+  adds about 60 fF to each IF node.
 - bias: every level from the 10 uA iref, through mirrors that keep their current with
   0.15 V across them at 1.4 V; replicas for the RF gate bias and the IF amplifier's levels,
   whose tail and drain levels come from source followers that track the devices' overdrive
