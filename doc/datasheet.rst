@@ -391,6 +391,5 @@ Open items
 
 The rows and parts not met yet stand in signoff/pending, which CI prints. They are the two
 stretch rows (the noise figure estimate and the whole-chain IIP3 on the model), each with
-its attempts in the design notes, the IF amplifier's and the DAC's own rows, which the
-sign-off counts as schematic because the bias leaf that biases them is not drawn, and the
-block power budgets of the plan.
+its attempts in the design notes, and the IF amplifier's and the DAC's own rows, which the
+sign-off counts as schematic because the bias leaf that biases them is not drawn.

@@ -367,6 +367,12 @@ above.
        a frozen phase and the switched core is not explained here.
      - CI: chain (core_gain_db, rf_pin_mv); model (pair_gm1_ms, gate_gain_db).
 
+Two block budgets of the plan are missed as built, with the power row met: the bias leaf
+draws about 0.2 mW against its 0.1 mW, and the two LO buffers 3.19 mA running at tt (most of
+the 6.13 mW) against their 3.6 mW. They are targets of the plan, not rows of the
+specification, and no attempt was made on them, since the power row (10 mW at tt) holds
+with 3.9 mW to spare.
+
 Feedback loops and self-biased blocks
 -------------------------------------
 
