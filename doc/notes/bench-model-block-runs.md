@@ -19,7 +19,8 @@
   i(vhp) - i(vhn), which falls as the gate rises; the fit refused it (a1 negative). Fix:
   i(vhn) - i(vhp).
 - Planted fault too weak. The first second circuit fault left the gate shunt MIMs at
-  12.5 x 12.5 um after the pairs were widened: chain at tt read 21.4 dB against 26.0, which
+  12.5 x 12.5 um after the pairs were widened (to 90/0.3 then): chain at tt read 21.4 dB
+  against 25.9, which
   passes both gain rows, so it would not have been caught. The kept fault is the shunt
   drawn at a tenth of its length (11.1-15.0 dB at the five corners, whole sign-off).
 - Runs: the model bench at tt, ss_hot and ff_cold (`signoff sim ... model`), the DC decks
