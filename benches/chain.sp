@@ -4,13 +4,16 @@ Orpwell chain: the whole macro with the LO running, core gain (transient) and IF
 * ------------------------------------------------------------------
 .include ../spice/orpwell.spice
 .include env.spice
+.param lopp=0.6 frf=2.48g
+* the direct run at the nominal LO level only
+.csparam direct_run={abs(lopp-0.6) < 0.001 ? 1 : 0}
 
 * ---- supply, pins and environment ----
 vdd vdd 0 {vdd}
 iref vdd iref 10u
 * -40 dBm tone, 4.472 mV matched
-xrf rf_p rf_n rfg_p rfg_n rfenv amp=4.472m freq=2.48g acmag=1
-xlo lo_p lo_n loenv
+xrf rf_p rf_n rfg_p rfg_n rfenv amp=4.472m freq={frf} acmag=1
+xlo lo_p lo_n loenv vpp={lopp}
 xld if_out ifload
 * full scale, lowest IF amplifier gain
 xtr t0 t1 t2 t3 vdd trimenv code=15
@@ -36,6 +39,7 @@ xm rfg_p rfg_n lo_p lo_n if_out iref t0 t1 t2 t3 ift_p ift_n test_en vdd 0
 .save @m.xm.xlobufa.xmp2.msky130_fd_pr__pfet_01v8[id] @m.xm.xlobufb.xmp2.msky130_fd_pr__pfet_01v8[id]
 .save @m.xm.xlobufa.xmp3.msky130_fd_pr__pfet_01v8[id] @m.xm.xlobufb.xmp3.msky130_fd_pr__pfet_01v8[id]
 .save @m.xm.xlobufa.xmp4.msky130_fd_pr__pfet_01v8[id] @m.xm.xlobufb.xmp4.msky130_fd_pr__pfet_01v8[id]
+.save @m.xm.xlobufa.xmp5.msky130_fd_pr__pfet_01v8[id] @m.xm.xlobufb.xmp5.msky130_fd_pr__pfet_01v8[id]
 
 .control
 set wr_singlescale
@@ -56,6 +60,7 @@ let lobuf_i = lobuf_i + @m.xm.xlobufa.xmp1.msky130_fd_pr__pfet_01v8[id] + @m.xm.
 let lobuf_i = lobuf_i + @m.xm.xlobufa.xmp2.msky130_fd_pr__pfet_01v8[id] + @m.xm.xlobufb.xmp2.msky130_fd_pr__pfet_01v8[id]
 let lobuf_i = lobuf_i + @m.xm.xlobufa.xmp3.msky130_fd_pr__pfet_01v8[id] + @m.xm.xlobufb.xmp3.msky130_fd_pr__pfet_01v8[id]
 let lobuf_i = lobuf_i + @m.xm.xlobufa.xmp4.msky130_fd_pr__pfet_01v8[id] + @m.xm.xlobufb.xmp4.msky130_fd_pr__pfet_01v8[id]
+let lobuf_i = lobuf_i + @m.xm.xlobufa.xmp5.msky130_fd_pr__pfet_01v8[id] + @m.xm.xlobufb.xmp5.msky130_fd_pr__pfet_01v8[id]
 let lobuf_stop_ua = lobuf_i*1e6
 print lobuf_stop_ua vcm_op vout_op vsa_op vdsat_t v(vcmfb) v(xm.vcmref) v(xm.vbload) v(xm.vbrf) v(if_p) v(if_n)
 if (vcm_op < 0.6) | (vcm_op > 1.2) | (vout_op < 0.3) | (vout_op > 1.3) | (vsa_op < 0.1)
@@ -74,8 +79,8 @@ let tail_margin_mv = (min(sa_min, sb_min) - $vdsat_v)*1000
 print power_mw tail_margin_mv
 
 * ---- LO drive: source peak, lobuf swing and current ----
-meas tran sa_max max v(xm.xcore.sa) from=25n to=75n
-meas tran sb_max max v(xm.xcore.sb) from=25n to=75n
+meas tran sa_max max v(xm.xcore.sa) from=0 to=75n
+meas tran sb_max max v(xm.xcore.sb) from=0 to=75n
 meas tran loa_min min v(xm.lo_a) from=25n to=75n
 meas tran loa_max max v(xm.lo_a) from=25n to=75n
 let lobuf_i = @m.xm.xlobufa.xmnr.msky130_fd_pr__nfet_01v8[id] + @m.xm.xlobufb.xmnr.msky130_fd_pr__nfet_01v8[id]
@@ -84,6 +89,7 @@ let lobuf_i = lobuf_i + @m.xm.xlobufa.xmp1.msky130_fd_pr__pfet_01v8[id] + @m.xm.
 let lobuf_i = lobuf_i + @m.xm.xlobufa.xmp2.msky130_fd_pr__pfet_01v8[id] + @m.xm.xlobufb.xmp2.msky130_fd_pr__pfet_01v8[id]
 let lobuf_i = lobuf_i + @m.xm.xlobufa.xmp3.msky130_fd_pr__pfet_01v8[id] + @m.xm.xlobufb.xmp3.msky130_fd_pr__pfet_01v8[id]
 let lobuf_i = lobuf_i + @m.xm.xlobufa.xmp4.msky130_fd_pr__pfet_01v8[id] + @m.xm.xlobufb.xmp4.msky130_fd_pr__pfet_01v8[id]
+let lobuf_i = lobuf_i + @m.xm.xlobufa.xmp5.msky130_fd_pr__pfet_01v8[id] + @m.xm.xlobufb.xmp5.msky130_fd_pr__pfet_01v8[id]
 meas tran lobuf_run_a avg lobuf_i from=25n to=75n
 let sa_max_v = max(sa_max, sb_max)
 let lobuf_run_ua = lobuf_run_a*1e6
@@ -117,5 +123,19 @@ print gate_boost_db
 ac lin 1 7.32g 7.32g
 let gate_3lo_db = real(db((v(rfg_p) - v(rfg_n))/(v(rf_p) - v(rf_n))))
 print gate_3lo_db
+
+* ---- direct gain: RF 2.45 GHz, 10 MHz at if_out ----
+if direct_run > 0.5
+  alterparam frf=2.45g
+  reset
+  tran 2p 150n 0 10p
+  let ampcm = (v(amp_p) + v(amp_n))/2
+  meas tran ampcm_min min ampcm from=50n to=150n
+  meas tran ampcm_max max ampcm from=50n to=150n
+  let if_cm_ripple_mv = (ampcm_max - ampcm_min)*1000
+  print if_cm_ripple_mv
+  let rfd = v(rf_p) - v(rf_n)
+  wrdata chain_direct.txt v(if_out) rfd
+end
 .endc
 .end

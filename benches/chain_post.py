@@ -17,6 +17,9 @@ F_IF = 40e6                                 # Hz, 2.48 GHz RF - 2.44 GHz LO
 F_RF = 2.48e9                               # Hz, the tone
 F_LO = 2.44e9                               # Hz
 T0, T1 = 25e-9, 75e-9                       # s, two IF cycles after one
+F_IF_DIRECT = 10e6                          # Hz, 2.45 GHz RF - 2.44 GHz LO, at if_out
+F_RF_DIRECT = 2.45e9                        # Hz
+T0_DIRECT, T1_DIRECT = 50e-9, 150e-9        # s, one IF cycle after the output pole settles
 V_MATCHED = math.sqrt(2.0 * 100.0 * 1e-7)   # V, -40 dBm matched into 100 ohm
 ON_SHARE = 0.1                              # of the mean on-pair current
 GRID_PER_POINT = 8                          # uniform points per record point
@@ -88,6 +91,16 @@ def main() -> int:
             if name not in pairs:
                 raise ValueError(f"chain_pairs.txt has no column {name!r}: {list(pairs)}")
         overlap = overlap_pct(pairs["time"], pairs["ia"], pairs["ib"], T0, T1, F_LO)
+        direct = None
+        if (run / "chain_direct.txt").exists():
+            rec = fourier.load_wrdata(run / "chain_direct.txt")
+            for name in ("time", "v(if_out)", "rfd"):
+                if name not in rec:
+                    raise ValueError(f"chain_direct.txt has no column {name!r}: {list(rec)}")
+            t = rec["time"]
+            a_out = fourier.tone(t, rec["v(if_out)"], F_IF_DIRECT, T0_DIRECT, T1_DIRECT)
+            a_rf_direct = fourier.tone(t, rec["rfd"], F_RF_DIRECT, T0_DIRECT, T1_DIRECT)
+            direct = fourier.db(a_out / V_MATCHED)
     except ValueError as err:
         print(f"chain_post: ERROR: {err}")
         return 1
@@ -96,6 +109,10 @@ def main() -> int:
     print(f"core_gain_db = {core_db:.3f}")
     print(f"conv_gain_db = {core_db + ifamp_db:.3f}")
     print(f"overlap_pct = {overlap:.2f}")
+    if direct is not None:
+        print(f"rf_pin_direct_mv = {a_rf_direct * 1e3:.4f}")
+        print(f"direct_gain_db = {direct:.3f}")
+        print(f"composed_minus_direct_db = {core_db + ifamp_db - direct:.3f}")
     return 0
 
 

@@ -20,10 +20,10 @@ rln lgn1 rfg_n {rl}
 .ends rfenv
 
 * ---- LO running, 50 ps 10-90 edges ----
-.subckt loenv lo_p lo_n flo=2.44g
+.subckt loenv lo_p lo_n flo=2.44g vpp=0.6
 .param tp={1/flo} tr=62.5p
-vlp lp 0 pulse(-0.3 0.3 0 {tr} {tr} {tp/2-tr} {tp})
-vln ln 0 pulse(0.3 -0.3 0 {tr} {tr} {tp/2-tr} {tp})
+vlp lp 0 pulse({-vpp/2} {vpp/2} 0 {tr} {tr} {tp/2-tr} {tp})
+vln ln 0 pulse({vpp/2} {-vpp/2} 0 {tr} {tr} {tp/2-tr} {tp})
 rlp lp lo_p 50
 rln ln lo_n 50
 .ends loenv

@@ -64,12 +64,16 @@ T {MT: 1/1 on vbn, 5 uA (5 uA/um at L=1)} 1640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 0 0 0 {name=CC1 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=l21 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 2000 30 0 0 {name=l22 sig_type=std_logic lab=vdd}
-T {CC1: 29 x 29 um, one of three (one MIM at most 30 x 30 um): 5.1 pF keeps the UGB under half the IF common-mode pole} 2040 40 0 0 0.2 0.2 {}
+T {CC1: 29 x 29 um, one of four (one MIM at most 30 x 30 um): 6.8 pF keeps the UGB under half the IF common-mode pole with the IF nodes' ripple caps} 2040 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CC2 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l23 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {CC2: dominant-pole cap, second of three} 40 340 0 0 0.2 0.2 {}
+T {CC2: dominant-pole cap, second of four} 40 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=CC3 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 270 0 0 {name=l25 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 400 330 0 0 {name=l26 sig_type=std_logic lab=vdd}
-T {CC3: dominant-pole cap, third of three} 440 340 0 0 0.2 0.2 {}
+T {CC3: dominant-pole cap, third of four} 440 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=CC4 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 270 0 0 {name=l27 sig_type=std_logic lab=vcmfb}
+C {devices/lab_pin.sym} 800 330 0 0 {name=l28 sig_type=std_logic lab=vdd}
+T {CC4: dominant-pole cap, fourth of four} 840 340 0 0 0.2 0.2 {}

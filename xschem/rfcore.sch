@@ -182,14 +182,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 900 0 0 {name=CFTb model=cap_mim_m3_1 W=3
 C {devices/lab_pin.sym} 2000 870 0 0 {name=l74 sig_type=std_logic lab=tgb}
 C {devices/lab_pin.sym} 2000 930 0 0 {name=l75 sig_type=std_logic lab=vss}
 T {tail gate filter cap of pair B, as CFTa} 2040 940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1200 0 0 {name=CWp value=20f}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CIp model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l76 sig_type=std_logic lab=if_p}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l77 sig_type=std_logic lab=vss}
-T {wire-load estimate of the IF node to the IF amplifier (estimate)} 40 1240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 1200 0 0 {name=CWn value=20f}
+T {CIp: about 0.29 pF to vss: halves the 4.88 GHz common-mode ripple that the switching pairs put on if_p, which cost the IF amplifier 0.8 dB of gain at ss_cold; 16 x 16 took the CMFB margin down to 62 deg} 40 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1200 0 0 {name=CIn model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1170 0 0 {name=l78 sig_type=std_logic lab=if_n}
 C {devices/lab_pin.sym} 400 1230 0 0 {name=l79 sig_type=std_logic lab=vss}
-T {wire-load estimate of if_n (estimate)} 440 1240 0 0 0.2 0.2 {}
+T {CIn: ripple cap of if_n, as CIp} 440 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1200 0 0 {name=CSa model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 1170 0 0 {name=l80 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 800 1230 0 0 {name=l81 sig_type=std_logic lab=vss}
