@@ -7,7 +7,9 @@ LEAVES := lobuf rfcore cmfb bias ifamp idac iftest
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := ifamp idac
+DRAWN := ifamp idac cmfb
+# drawn cells with matched groups for the centroid check
+MATCHED := ifamp idac cmfb
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: all netlists layout centroid pngs chain trim-compare test unit model-tb signoff datasheet clean
@@ -33,8 +35,7 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "no layout of $* in $@"; tail -20 build/layout/$*.magic.log; exit 1; }
 
 centroid: layout
-	$(PYTHON) layout/centroid.py build/layout/ifamp.gds ifamp
-	$(PYTHON) layout/centroid.py build/layout/idac.gds idac
+	@for cell in $(MATCHED); do $(PYTHON) layout/centroid.py build/layout/$$cell.gds $$cell || exit 1; done
 
 pngs: layout
 	$(PYTHON) doc/plot_layouts.py
@@ -60,8 +61,7 @@ model-tb:
 
 # One sign-off run for each configuration in signoff/.
 signoff: netlists layout
-	signoff run signoff/ifamp.toml
-	signoff run signoff/idac.toml
+	@for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 	signoff run signoff/orpwell.toml
 
 # Outside CI: the datasheet's tables and curves from the last sign-off runs.

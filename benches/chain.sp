@@ -29,17 +29,7 @@ xm rfg_p rfg_n lo_p lo_n if_out iref t0 t1 t2 t3 ift_p ift_n test_en vdd 0
 * ---- saved vectors ----
 .save v(vdd) v(if_p) v(if_n) v(rf_p) v(rf_n) v(xm.xcore.sa) v(xm.xcore.sb) i(vdd) v(xm.cm) v(if_out)
 .save v(amp_p) v(amp_n) v(rfg_p) v(rfg_n) v(vcmfb) v(xm.vcmref) v(xm.vbload) v(xm.vbrf)
-.save @m.xm.xcore.xmta.msky130_fd_pr__nfet_01v8[vdsat]
-.save v(xm.lo_a) @m.xm.xcore.xm1.msky130_fd_pr__nfet_01v8[id] @m.xm.xcore.xm2.msky130_fd_pr__nfet_01v8[id]
-.save @m.xm.xcore.xm3.msky130_fd_pr__nfet_01v8[id] @m.xm.xcore.xm4.msky130_fd_pr__nfet_01v8[id]
-* lobuf supply: MNR carries all of RRN's current, MPR and MP1-MP4 the rest
-.save @m.xm.xlobufa.xmnr.msky130_fd_pr__nfet_01v8[id] @m.xm.xlobufb.xmnr.msky130_fd_pr__nfet_01v8[id]
-.save @m.xm.xlobufa.xmpr.msky130_fd_pr__pfet_01v8[id] @m.xm.xlobufb.xmpr.msky130_fd_pr__pfet_01v8[id]
-.save @m.xm.xlobufa.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xm.xlobufb.xmp1.msky130_fd_pr__pfet_01v8[id]
-.save @m.xm.xlobufa.xmp2.msky130_fd_pr__pfet_01v8[id] @m.xm.xlobufb.xmp2.msky130_fd_pr__pfet_01v8[id]
-.save @m.xm.xlobufa.xmp3.msky130_fd_pr__pfet_01v8[id] @m.xm.xlobufb.xmp3.msky130_fd_pr__pfet_01v8[id]
-.save @m.xm.xlobufa.xmp4.msky130_fd_pr__pfet_01v8[id] @m.xm.xlobufb.xmp4.msky130_fd_pr__pfet_01v8[id]
-.save @m.xm.xlobufa.xmp5.msky130_fd_pr__pfet_01v8[id] @m.xm.xlobufb.xmp5.msky130_fd_pr__pfet_01v8[id]
+.save v(xm.lo_a)
 
 .control
 set wr_singlescale
@@ -52,15 +42,11 @@ op
 let vcm_op = v(xm.cm)
 let vout_op = v(if_out)
 let vsa_op = v(xm.xcore.sa)
-let vdsat_t = @m.xm.xcore.xmta.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_t = @DEV xm.xcore rfcore nfet_01v8 sa vss vdsat@
 set vdsat_v = "$&vdsat_t"
-let lobuf_i = @m.xm.xlobufa.xmnr.msky130_fd_pr__nfet_01v8[id] + @m.xm.xlobufb.xmnr.msky130_fd_pr__nfet_01v8[id]
-let lobuf_i = lobuf_i + @m.xm.xlobufa.xmpr.msky130_fd_pr__pfet_01v8[id] + @m.xm.xlobufb.xmpr.msky130_fd_pr__pfet_01v8[id]
-let lobuf_i = lobuf_i + @m.xm.xlobufa.xmp1.msky130_fd_pr__pfet_01v8[id] + @m.xm.xlobufb.xmp1.msky130_fd_pr__pfet_01v8[id]
-let lobuf_i = lobuf_i + @m.xm.xlobufa.xmp2.msky130_fd_pr__pfet_01v8[id] + @m.xm.xlobufb.xmp2.msky130_fd_pr__pfet_01v8[id]
-let lobuf_i = lobuf_i + @m.xm.xlobufa.xmp3.msky130_fd_pr__pfet_01v8[id] + @m.xm.xlobufb.xmp3.msky130_fd_pr__pfet_01v8[id]
-let lobuf_i = lobuf_i + @m.xm.xlobufa.xmp4.msky130_fd_pr__pfet_01v8[id] + @m.xm.xlobufb.xmp4.msky130_fd_pr__pfet_01v8[id]
-let lobuf_i = lobuf_i + @m.xm.xlobufa.xmp5.msky130_fd_pr__pfet_01v8[id] + @m.xm.xlobufb.xmp5.msky130_fd_pr__pfet_01v8[id]
+* lobuf supply: MNR carries all of RRN's current, the pfets the rest
+let lobuf_i = @IDS xm.xlobufa lobuf pfet_01v8 * vdd@ + @IDS xm.xlobufa lobuf nfet_01v8 bn vss@
+let lobuf_i = lobuf_i + @IDS xm.xlobufb lobuf pfet_01v8 * vdd@ + @IDS xm.xlobufb lobuf nfet_01v8 bn vss@
 let lobuf_stop_ua = lobuf_i*1e6
 print lobuf_stop_ua vcm_op vout_op vsa_op vdsat_t v(vcmfb) v(xm.vcmref) v(xm.vbload) v(xm.vbrf) v(if_p) v(if_n)
 if (vcm_op < 0.6) | (vcm_op > 1.2) | (vout_op < 0.3) | (vout_op > 1.3) | (vsa_op < 0.1)
@@ -83,21 +69,17 @@ meas tran sa_max max v(xm.xcore.sa) from=0 to=75n
 meas tran sb_max max v(xm.xcore.sb) from=0 to=75n
 meas tran loa_min min v(xm.lo_a) from=25n to=75n
 meas tran loa_max max v(xm.lo_a) from=25n to=75n
-let lobuf_i = @m.xm.xlobufa.xmnr.msky130_fd_pr__nfet_01v8[id] + @m.xm.xlobufb.xmnr.msky130_fd_pr__nfet_01v8[id]
-let lobuf_i = lobuf_i + @m.xm.xlobufa.xmpr.msky130_fd_pr__pfet_01v8[id] + @m.xm.xlobufb.xmpr.msky130_fd_pr__pfet_01v8[id]
-let lobuf_i = lobuf_i + @m.xm.xlobufa.xmp1.msky130_fd_pr__pfet_01v8[id] + @m.xm.xlobufb.xmp1.msky130_fd_pr__pfet_01v8[id]
-let lobuf_i = lobuf_i + @m.xm.xlobufa.xmp2.msky130_fd_pr__pfet_01v8[id] + @m.xm.xlobufb.xmp2.msky130_fd_pr__pfet_01v8[id]
-let lobuf_i = lobuf_i + @m.xm.xlobufa.xmp3.msky130_fd_pr__pfet_01v8[id] + @m.xm.xlobufb.xmp3.msky130_fd_pr__pfet_01v8[id]
-let lobuf_i = lobuf_i + @m.xm.xlobufa.xmp4.msky130_fd_pr__pfet_01v8[id] + @m.xm.xlobufb.xmp4.msky130_fd_pr__pfet_01v8[id]
-let lobuf_i = lobuf_i + @m.xm.xlobufa.xmp5.msky130_fd_pr__pfet_01v8[id] + @m.xm.xlobufb.xmp5.msky130_fd_pr__pfet_01v8[id]
+* lobuf supply: MNR carries all of RRN's current, the pfets the rest
+let lobuf_i = @IDS xm.xlobufa lobuf pfet_01v8 * vdd@ + @IDS xm.xlobufa lobuf nfet_01v8 bn vss@
+let lobuf_i = lobuf_i + @IDS xm.xlobufb lobuf pfet_01v8 * vdd@ + @IDS xm.xlobufb lobuf nfet_01v8 bn vss@
 meas tran lobuf_run_a avg lobuf_i from=25n to=75n
 let sa_max_v = max(sa_max, sb_max)
 let lobuf_run_ua = lobuf_run_a*1e6
 print sa_max_v lobuf_run_ua
 
 * ---- records for chain_post.py ----
-let ia = @m.xm.xcore.xm1.msky130_fd_pr__nfet_01v8[id] + @m.xm.xcore.xm2.msky130_fd_pr__nfet_01v8[id]
-let ib = @m.xm.xcore.xm3.msky130_fd_pr__nfet_01v8[id] + @m.xm.xcore.xm4.msky130_fd_pr__nfet_01v8[id]
+let ia = @IDS xm.xcore rfcore nfet_01v8 if_p|if_n sa@
+let ib = @IDS xm.xcore rfcore nfet_01v8 if_p|if_n sb@
 wrdata chain_pairs.txt ia ib
 let ifd = v(if_p) - v(if_n)
 let rfd = v(rf_p) - v(rf_n)

@@ -46,10 +46,10 @@ option numdgt=7
 
 * ---- operating point and phases ----
 op
-let ita_a = @m.xla.xcore.xmta.msky130_fd_pr__nfet_01v8[id]
-let itb_a = @m.xla.xcore.xmtb.msky130_fd_pr__nfet_01v8[id]
-let ita_b = @m.xlb.xcore.xmta.msky130_fd_pr__nfet_01v8[id]
-let itb_b = @m.xlb.xcore.xmtb.msky130_fd_pr__nfet_01v8[id]
+let ita_a = @IDS xla.xcore rfcore nfet_01v8 sa vss@
+let itb_a = @IDS xla.xcore rfcore nfet_01v8 sb vss@
+let ita_b = @IDS xlb.xcore rfcore nfet_01v8 sa vss@
+let itb_b = @IDS xlb.xcore rfcore nfet_01v8 sb vss@
 let i_pair_a_pha_ua = ita_a*1e6
 let i_pair_b_pha_ua = itb_a*1e6
 let i_pair_a_phb_ua = ita_b*1e6

@@ -51,10 +51,10 @@ if (cmerr > 0.05) | (v(out_b) < 0.45) | (v(out_b) > 1.05)
   quit 1
 end
 * Design review R1: the two frozen phases must differ (tail currents, uA).
-let tail_a_pha_ua = @m.xa.xm.xcore.xmta.msky130_fd_pr__nfet_01v8[id] * 1e6
-let tail_b_pha_ua = @m.xa.xm.xcore.xmtb.msky130_fd_pr__nfet_01v8[id] * 1e6
-let tail_a_phb_ua = @m.xb.xm.xcore.xmta.msky130_fd_pr__nfet_01v8[id] * 1e6
-let tail_b_phb_ua = @m.xb.xm.xcore.xmtb.msky130_fd_pr__nfet_01v8[id] * 1e6
+let tail_a_pha_ua = @IDS xa.xm.xcore rfcore nfet_01v8 sa vss@ * 1e6
+let tail_b_pha_ua = @IDS xa.xm.xcore rfcore nfet_01v8 sb vss@ * 1e6
+let tail_a_phb_ua = @IDS xb.xm.xcore rfcore nfet_01v8 sa vss@ * 1e6
+let tail_b_phb_ua = @IDS xb.xm.xcore rfcore nfet_01v8 sb vss@ * 1e6
 print tail_a_pha_ua tail_b_pha_ua tail_a_phb_ua tail_b_phb_ua
 * No figure unless the phases differ: each on tail above 10 x the off tail.
 if (tail_a_pha_ua < 10 * abs(tail_b_pha_ua) + 1) | (tail_b_phb_ua < 10 * abs(tail_a_phb_ua) + 1)

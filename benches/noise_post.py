@@ -9,22 +9,38 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure.devices import DeviceError, classify  # noqa: E402
 from measure.noise import group_shares, nf_dsb_db, read_contributions  # noqa: E402
 
 NAMES = ("out_noise_pha", "out_noise_phb", "conv_gain", "t_kelvin")
 PHASES = ("noise_pha.txt", "noise_phb.txt")
 
-# device groups by vector name, the first match wins; the bench's resistors (source,
-# r_L, IF load) count with the resistors
-GROUPS = [
-    ("rf_pairs", r"\.xcore\.xm[1-4]\."),
-    ("rf_tails", r"\.xcore\.xmt[ab]\."),
-    ("if_loads", r"\.xcore\.xml[pn]\."),
-    ("cmfb", r"\.xcore\.xmc[pn]\.|\.xcmfb\."),
-    ("ifamp", r"\.x(ifamp|idac)\."),
-    ("resistors", r"\.x(core|iftest)\.xr|^onoise_r\.xe"),
+# the core's devices by model and gate net (extraction renumbers them)
+CORE_RULES = [
+    ("rf_pairs", "nfet_01v8", "rfg_p|rfg_n"),
+    ("rf_tails", "nfet_01v8", "tga|tgb"),
+    ("if_loads", "pfet_01v8", "vbl"),
+    ("cmfb", "pfet_01v8", "vcmfb"),
 ]
 REST = "rest"
+
+
+def groups(netlist: str) -> list[tuple[str, str]]:
+    """Device groups as expressions on the noise vectors' names, the first match wins; the
+    bench's resistors (source, r_L, IF load) count with the resistors."""
+    core = classify(netlist, "rfcore", CORE_RULES)
+    rules = []
+    for group, _, _ in CORE_RULES:
+        names = sorted(inst for inst, g in core.items() if g == group)
+        if not names:
+            raise DeviceError(f"no device of group {group} in the core")
+        pattern = r"\.xcore\.(" + "|".join(re.escape(n) for n in names) + r")\."
+        if group == "cmfb":
+            pattern += r"|\.xcmfb\."
+        rules.append((group, pattern))
+    rules.append(("ifamp", r"\.x(ifamp|idac)\."))
+    rules.append(("resistors", r"^onoise_r\..*\.x(core|iftest)\.|^onoise_r\.xe"))
+    return rules
 
 
 def main() -> int:
@@ -46,8 +62,9 @@ def main() -> int:
         for (_, _, total), name in zip(phases, ("out_noise_pha", "out_noise_phb")):
             if abs(total / values[name] - 1) > 1e-3:
                 raise ValueError(f"{name} is {values[name]:.4g}, its contributions' total {total:.4g}")
-        shares = group_shares(phases, GROUPS, REST)
-    except (OSError, ValueError) as err:
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        shares = group_shares(phases, groups(netlist), REST)
+    except (OSError, ValueError, KeyError, DeviceError) as err:
         print(f"noise_post: ERROR: {err}")
         return 1
     if not math.isfinite(nf):

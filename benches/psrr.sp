@@ -43,10 +43,10 @@ end
 
 * ---- tail currents in each phase ----
 * The off pair has no other DC path, so its tail current is the pair's.
-let ia_pha = @m.xa0.xm.xcore.xmta.msky130_fd_pr__nfet_01v8[id]
-let ib_pha = @m.xa0.xm.xcore.xmtb.msky130_fd_pr__nfet_01v8[id]
-let ia_phb = @m.xb0.xm.xcore.xmta.msky130_fd_pr__nfet_01v8[id]
-let ib_phb = @m.xb0.xm.xcore.xmtb.msky130_fd_pr__nfet_01v8[id]
+let ia_pha = @IDS xa0.xm.xcore rfcore nfet_01v8 sa vss@
+let ib_pha = @IDS xa0.xm.xcore rfcore nfet_01v8 sb vss@
+let ia_phb = @IDS xb0.xm.xcore rfcore nfet_01v8 sa vss@
+let ib_phb = @IDS xb0.xm.xcore rfcore nfet_01v8 sb vss@
 let tail_a_pha_ua = ia_pha * 1e6
 let tail_b_pha_ua = ib_pha * 1e6
 let tail_a_phb_ua = ia_phb * 1e6

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import fourier, ngspice  # noqa: E402
+from measure.devices import DeviceError, find, find_unit, probe  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "trim" / "trim.sp"
 
@@ -28,8 +29,8 @@ NCODES = 16
 # ---- transient ----
 T_SETTLE = 1.5e-6                # s, six input coupling time constants (Rb Cc)
 T_WINDOW = 2.0e-6                # s, one common period of the tones
-T_STEP = 1.0e-9
-T_MAX = 1.0e-9                   # s, from the measured floor (design note: trim bench timing)
+T_STEP = 2.0e-9
+T_MAX = 2.0e-9                   # s, from the measured floor (design note: trim bench timing)
 
 # ---- probes (instance xm is the die, xm.xm its body) ----
 BODY = "xm.xm"
@@ -45,60 +46,6 @@ class BenchError(Exception):
 
 def bits(code: int) -> list[int]:
     return [(code >> k) & 1 for k in range(4)]
-
-
-# ---------------------------------------------------------------------------------------
-# device lookup in the simulated cells
-# ---------------------------------------------------------------------------------------
-
-def devices(netlist: str, subckt: str) -> list[list[str]]:
-    """Instance lines (joined, lower case, split) of one subcircuit of a SPICE file."""
-    lines, out, inside = [], [], False
-    for raw in netlist.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for ln in lines:
-        words = ln.lower().split()
-        if not words:
-            continue
-        if words[0] == ".subckt":
-            inside = len(words) > 1 and words[1] == subckt
-        elif words[0] == ".ends":
-            inside = False
-        elif inside and words[0].startswith(("x", "m")):
-            out.append(words)
-    return out
-
-
-def find_device(netlist: str, subckt: str, model: str, drain: str, source: str) -> str:
-    """Name of the first MOS instance of MODEL with that drain and source (either order)."""
-    for words in devices(netlist, subckt):
-        if len(words) < 6:
-            continue
-        d, s = words[1], words[3]
-        if any(w.endswith(model) for w in words[5:6]) and {d, s} == {drain, source}:
-            return words[0]
-    raise BenchError(f"no {model} from {drain} to {source} in subcircuit {subckt}")
-
-
-def find_unit(netlist: str, subckt: str, model: str, out: str, supply: str) -> list[str]:
-    """A current source from SUPPLY to OUT: one device, or an upper and a lower in series."""
-    for words in devices(netlist, subckt):
-        if len(words) < 6 or not any(w.endswith(model) for w in words[5:6]):
-            continue
-        d, s = words[1], words[3]
-        if out in (d, s):
-            inner = s if d == out else d
-            if inner == supply:
-                return [words[0]]
-            return [find_device(netlist, subckt, model, inner, supply), words[0]]
-    raise BenchError(f"no {model} on {out} in subcircuit {subckt}")
-
-
-def probe(path: str, inst: str, model: str, what: str = "vdsat") -> str:
-    return f"@m.{path}.{inst}.msky130_fd_pr__{model}[{what}]"
 
 
 # ---------------------------------------------------------------------------------------
@@ -237,16 +184,16 @@ def main() -> int:
     try:
         cells = Path(netlist).read_text()
         # aux pair and one unit of each DAC bit, found by their terminals
-        aux = [find_device(cells, "ifamp", "pfet_01v8", "a2", "auxs"),
-               find_device(cells, "ifamp", "pfet_01v8", "a1", "auxs")]
+        aux = [find(cells, "ifamp", "pfet_01v8", "a2", "auxs")[0][0],
+               find(cells, "ifamp", "pfet_01v8", "a1", "auxs")[0][0]]
         units = [find_unit(cells, "idac", "pfet_01v8_lvt", f"u{k}", "vdd") for k in range(4)]
-        margins = [f"v({BODY}.auxs)-v({BODY}.xifamp.a2) {probe(BODY + '.xifamp', aux[0], 'pfet_01v8')}",
-                   f"v({BODY}.auxs)-v({BODY}.xifamp.a1) {probe(BODY + '.xifamp', aux[1], 'pfet_01v8')}"]
-        margins += [f"v(vdd)-v({BODY}.xidac.u{k}) {probe(BODY + '.xidac', units[k][-1], 'pfet_01v8_lvt')}"
+        margins = [f"v({BODY}.auxs)-v({BODY}.xifamp.a2) {probe(BODY + '.xifamp', aux[0], 'pfet_01v8', 'vdsat')}",
+                   f"v({BODY}.auxs)-v({BODY}.xifamp.a1) {probe(BODY + '.xifamp', aux[1], 'pfet_01v8', 'vdsat')}"]
+        margins += [f"v(vdd)-v({BODY}.xidac.u{k}) {probe(BODY + '.xidac', units[k][-1], 'pfet_01v8_lvt', 'vdsat')}"
                     + "".join(f" {probe(BODY + '.xidac', upper, 'pfet_01v8_lvt', 'vds')}"
                               for upper in units[k][:-1])
                     for k in range(4)]
-    except (BenchError, OSError) as exc:
+    except (DeviceError, OSError) as exc:
         print(f"trim: FAILED: {exc}", file=sys.stderr)
         return 1
 
@@ -323,12 +270,12 @@ def main() -> int:
         if kept:
             for j, name in enumerate(("a2", "a1")):
                 vsd = held[f"v({BODY}.auxs)-v({BODY}.xifamp.{name})"]
-                vdsat = held[probe(BODY + ".xifamp", aux[j], "pfet_01v8")]
+                vdsat = held[probe(BODY + ".xifamp", aux[j], "pfet_01v8", "vdsat")]
                 margins_v.append(vsd - abs(vdsat))
             for k in range(4):
                 if bits(kept)[k]:
                     vsd = held[f"v(vdd)-v({BODY}.xidac.u{k})"]
-                    vdsat = held[probe(BODY + ".xidac", units[k][-1], "pfet_01v8_lvt")]
+                    vdsat = held[probe(BODY + ".xidac", units[k][-1], "pfet_01v8_lvt", "vdsat")]
                     upper = sum(abs(held[probe(BODY + ".xidac", u, "pfet_01v8_lvt", "vds")])
                                 for u in units[k][:-1])
                     margins_v.append(vsd - upper - abs(vdsat))

@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("ifamp", "idac")
+CELLS = ("ifamp", "idac", "cmfb", "bias", "iftest", "lobuf", "rfcore")
 WIDTH, HEIGHT = 900, 900
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 

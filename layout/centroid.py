@@ -18,6 +18,10 @@ USAGE = "usage: centroid.py GDS CELL"
 # Every unit is an instance of a cell named CELL_GROUP_MEMBER, and every member but the
 # dummies must share one centroid (the mean of its instances' centres).
 GROUPS = {
+    "cmfb": {
+        "pair": ("p", "n", "dummy"),
+        "load": ("d", "o", "dummy"),
+    },
     "idac": {
         "dac": ("b0", "b1", "b2", "b3", "dummy"),
     },

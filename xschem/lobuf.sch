@@ -38,9 +38,9 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -30 0 1 {name=l13 sig_type=std_logic lab=bp}
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l14 sig_type=std_logic lab=bp}
-C {devices/lab_pin.sym} 1620 30 0 1 {name=l15 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l15 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {MPR: 20/0.15 at about 0.3 uA/um, so MP3 idles near its threshold and MN3 holds x3 low at rest} 1640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CBP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
@@ -80,9 +80,9 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 570 0 1 {name=l33 sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 420 570 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l34 sig_type=std_logic lab=g1p}
-C {devices/lab_pin.sym} 420 630 0 1 {name=l35 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 420 630 0 1 {name=l35 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l36 sig_type=std_logic lab=vdd}
 T {MP1: 24/0.15, three times MN1 for the pfet's 3-5x weaker drive} 440 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=CN2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
@@ -118,9 +118,9 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 870 0 1 {name=l51 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 820 870 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l52 sig_type=std_logic lab=g2p}
-C {devices/lab_pin.sym} 820 930 0 1 {name=l53 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 930 0 1 {name=l53 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 820 900 0 1 {name=l54 sig_type=std_logic lab=vdd}
 T {MP2: 24/0.15, as MP1; 4/12 for both left ss_hot unswitched at 0.42 V pp} 840 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=CN3 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
@@ -156,9 +156,9 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1170 0 1 {name=l69 sig_type=std_logic lab=x3}
+C {devices/lab_pin.sym} 1220 1170 0 1 {name=l69 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l70 sig_type=std_logic lab=g3p}
-C {devices/lab_pin.sym} 1220 1230 0 1 {name=l71 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 1230 0 1 {name=l71 sig_type=std_logic lab=x3}
 C {devices/lab_pin.sym} 1220 1200 0 1 {name=l72 sig_type=std_logic lab=vdd}
 T {MP3: 32/0.15 near its threshold, wide enough that the swing of x2 lifts x3 fully at ss_hot} 1240 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=MN4 L=0.15 W=8 nf=2 mult=1
@@ -176,9 +176,9 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1470 0 1 {name=l77 sig_type=std_logic lab=x4}
+C {devices/lab_pin.sym} 20 1470 0 1 {name=l77 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l78 sig_type=std_logic lab=x3}
-C {devices/lab_pin.sym} 20 1530 0 1 {name=l79 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=l79 sig_type=std_logic lab=x4}
 C {devices/lab_pin.sym} 20 1500 0 1 {name=l80 sig_type=std_logic lab=vdd}
 T {MP4: 20/0.15 (2.5x n): its slower rise keeps the high and low times of out near equal at every corner} 40 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1500 0 0 {name=MN5 L=0.15 W=16 nf=4 mult=1
@@ -196,8 +196,8 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1470 0 1 {name=l85 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 820 1470 0 1 {name=l85 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 1500 0 0 {name=l86 sig_type=std_logic lab=x4}
-C {devices/lab_pin.sym} 820 1530 0 1 {name=l87 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 1530 0 1 {name=l87 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 820 1500 0 1 {name=l88 sig_type=std_logic lab=vdd}
 T {MP5: 64/0.15, lifts the pair source through C_LO against the conducting pair} 840 1540 0 0 0.2 0.2 {}

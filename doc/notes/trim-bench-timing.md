@@ -15,3 +15,17 @@
 - Settling (T_SETTLE 1.5 us, the input coupling's time constant about 0.25 us) is kept:
   3.5 us instead moved every code's IM3 by at most 0.12 dB when the bench ran the IF
   amplifier alone.
+- Later, with the LO buffers' second centred stage and the CMFB's fourth cap, one run took
+  110 s of CPU at tt (schematic leaves, IF amplifier and DAC extracted), and extraction of
+  the other five leaves was still to come: 55 runs would have taken about 100 CPU-min of the
+  200 that CI may use. The largest step went from 1 to 2 ns (200 points in the 10.5 MHz
+  tone's period): every code's IM3 moved by at most 0.05 dB except the null at the kept code
+  (code 10, -79.80 to -79.97 dBc), and the run took 57 s instead of 110 s. The method's floor
+  at 2 ns is -248 dBc. A shorter settling was tried and dropped: 1.0 us in place of 1.5 us
+  moved the null by 4.2 dB (-75.6 dBc) and code 11 by 0.6 dB. Starting the tones at their
+  peak (cosine phase) with 0.5 us of settling was wrong: ngspice takes the operating point
+  at the sources' value at t = 0, so the coupling caps start charged to the full tone and
+  every code read -41 dBc.
+- Runs: `signoff sim signoff/orpwell.toml trim --corner tt --samples 0` with the bench's
+  step and settling changed in a copy (1 ns and 1.5 us; 2 ns and 1.5 us; 2 ns and 1.0 us; 1 ns and
+  2 ns with 0.5 us from the tones' peak), and the floor run at 2 ns.
