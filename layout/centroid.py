@@ -18,6 +18,11 @@ USAGE = "usage: centroid.py GDS CELL"
 # Every unit is an instance of a cell named CELL_GROUP_MEMBER, and every member but the
 # dummies must share one centroid (the mean of its instances' centres).
 GROUPS = {
+    "bias": {
+        "pm": ("mp0", "mp1", "mp2", "mp3", "mp4", "mp5", "mp6", "mp8", "mp9", "dummy"),
+        "nmir": ("mn0", "mn1"),
+        "ysink": ("mn14", "mn16", "dummy"),
+    },
     "cmfb": {
         "pair": ("p", "n", "dummy"),
         "load": ("d", "o", "dummy"),

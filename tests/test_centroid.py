@@ -100,3 +100,44 @@ def test_missing_group_and_cell_fail(tmp_path, capsys):
     layout.write(str(bare))
     assert centroid.main(["centroid.py", str(bare), "ifamp"]) == 1
     assert "group main: member p missing" in capsys.readouterr().out
+
+
+# ---- every listed cell's groups, on a made-up mirrored row ----
+
+def make_rows(path, cell, move=None):
+    """Each group in a row: dummy, members, members reversed, dummy (every centroid on the
+    row's centre; the dummies only where the group lists them). move = (group, member)
+    shifts that member's first unit out of the row."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    diffusion = layout.layer(65, 20)
+    top = layout.create_cell(cell)
+    for row, (group, members) in enumerate(centroid.GROUPS[cell].items()):
+        matched = [m for m in members if m != centroid.DUMMY]
+        ends = [centroid.DUMMY] if centroid.DUMMY in members else []
+        order = ends + matched + matched[::-1] + ends
+        cells = {}
+        for member in members:
+            unit = layout.create_cell(f"{cell}_{group}_{member}")
+            unit.shapes(diffusion).insert(db.DBox(-0.5, -1.0, 0.5, 1.0))
+            cells[member] = unit
+        moved = False
+        for k, member in enumerate(order):
+            x = k * PITCH_X
+            if move == (group, member) and not moved:
+                x -= PITCH_X * len(order)
+                moved = True
+            top.insert(db.DCellInstArray(cells[member].cell_index(), db.DTrans(x, row * 10.0)))
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("cell", sorted(centroid.GROUPS))
+def test_every_cell_passes_when_centred_and_fails_when_a_unit_moves(tmp_path, cell):
+    good = make_rows(tmp_path / "good.gds", cell)
+    assert centroid.check(good, cell) == []
+    for group, members in centroid.GROUPS[cell].items():
+        first = next(m for m in members if m != centroid.DUMMY)
+        bad = make_rows(tmp_path / f"{group}.gds", cell, move=(group, first))
+        failures = centroid.check(bad, cell)
+        assert len(failures) == 1 and f"group {group}" in failures[0] and first in failures[0]
