@@ -12,7 +12,7 @@ DRAWN := ifamp idac cmfb bias iftest
 MATCHED := ifamp idac cmfb bias
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists layout centroid pngs chain trim-compare test unit model-tb signoff datasheet clean
+.PHONY: all netlists layout extracted centroid pngs chain trim-compare test unit model-tb signoff datasheet clean
 all: netlists layout
 
 netlists: $(NETLISTS)
@@ -33,6 +33,20 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > $*.magic.log 2>&1 \
 	  || { tail -20 $*.magic.log; exit 1; }
 	@test -s $@ || { echo "no layout of $* in $@"; tail -20 build/layout/$*.magic.log; exit 1; }
+
+# Magic's extraction of each drawn cell (signoff extract, with its LVS match), then the
+# alike fingers merged into one instance each: the netlist that the sign-off simulates.
+# The extraction reads a copy of the cell's configuration without its own netlist
+# (extracted = ""), since signoff extract hands back that netlist when it is set.
+extracted: netlists layout
+	@mkdir -p build/extract
+	@for cell in $(DRAWN); do \
+	  sed 's|^extracted = .*|extracted = ""|' signoff/$$cell.toml > build/extract/$$cell.toml; \
+	  signoff extract build/extract/$$cell.toml $$cell > build/extract/$$cell.log 2>&1 \
+	    && grep -q 'extracted by Magic' build/extracted/$$cell.spice \
+	    || { tail -20 build/extract/$$cell.log; echo "no Magic extraction of $$cell"; exit 1; }; \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 centroid: layout
 	@for cell in $(MATCHED); do $(PYTHON) layout/centroid.py build/layout/$$cell.gds $$cell || exit 1; done
@@ -60,7 +74,7 @@ model-tb:
 	test "$$(tail -n 1 build/model/orpwell_tb.log)" = "orpwell_tb: PASS"
 
 # One sign-off run for each configuration in signoff/.
-signoff: netlists layout
+signoff: netlists layout extracted
 	@for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 	signoff run signoff/orpwell.toml
 
@@ -68,7 +82,7 @@ signoff: netlists layout
 datasheet:
 	$(PYTHON) doc/datasheet.py
 
-test: netlists layout unit model-tb centroid signoff
+test: netlists layout extracted unit model-tb centroid signoff
 
 clean:
 	rm -rf build

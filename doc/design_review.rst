@@ -373,6 +373,83 @@ the 6.13 mW) against their 3.6 mW. They are targets of the plan, not rows of the
 specification, and no attempt was made on them, since the power row (10 mW at tt) holds
 with 3.9 mW to spare.
 
+Revision 4, part 1: the LO range and the other five leaves drawn
+-----------------------------------------------------------------
+
+A reading of the macro as built through revision 3 (copies of the sign-off's chain decks
+with one setting changed, rerun with signoff's start-up file) added D1 to D5; the review
+of revision 4 added lesser points, kept as L1 to L3. Each is kept here as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - D1
+     - The LO chain switched the pairs with under 1.6 dB of LO margin: at ss_hot a
+       0.42 V pp LO left lo_a stuck low and nothing mixed; at ss_cold both pairs conducted
+       97.6 % of the time and the gain fell to 17.1 dB.
+     - serious
+     - A second AC-coupled, self-centred stage ahead of the idle-low stage, and the
+       buffers' replica current doubled, so that the chain switches down to 0.3 V pp at
+       every corner in a scratch deck (design note: lobuf LO range). The specified LO range
+       is 0.42 to 0.9 V pp a side from 50 ohm, stated in the datasheet.
+     - CI: chain at 0.42 and 0.9 V pp at every corner, project rows lo_switching_range,
+       tail_vds_range and conv_gain_range, beside the rows at 0.6 V pp.
+   * - D2
+     - The composed conversion gain read 0.4-0.95 dB above a direct whole-chain run,
+       because LO-rate common-mode ripple on the IF amplifier's inputs cost it gain.
+     - moderate
+     - A 0.29 pF MIM from each IF node to vss halves the ripple (4.88 GHz, the pairs'
+       hand-over); a fourth CMFB cap keeps the loop's margin (design note: rfcore IF
+       ripple).
+     - CI: chain prints direct_gain_db beside conv_gain_db at every corner; project row
+       gain_direct holds the difference within 0.5 dB; if_pole and cmfb_pm rows.
+   * - D3
+     - The open test switch loads each IF node with about 230-270 fF (its gate-to-well
+       capacitance with the well on the IF node), not the 60 fF that the README and
+       datasheet quoted.
+     - minor
+     - README and datasheet corrected from the drawn cell's extraction.
+     - iftest's own configuration prints the open capacitance at three corners.
+   * - D4
+     - The tail_vds row's window began at 25 ns and missed the source node's peak in the
+       first nanoseconds after the LO starts (1.70-1.72 V at ff_hot).
+     - minor
+     - The chain bench takes the peak from the LO's first edge.
+     - CI: rows tail_vds and tail_vds_range.
+   * - D5
+     - Scratch decks without signoff's start-up file read differently (0.36 dB of core gain
+       at ss_cold).
+     - minor
+     - Figures are quoted only from signoff runs or decks run with its start-up file.
+     - The design notes name the run of every figure.
+   * - L1
+     - Benches that probe devices by instance name fail on extracted leaves, which
+       renumber devices and split fingers.
+     - moderate
+     - The chain, psrr, cmfb and noise decks name their probes by terminals
+       (``@IDS ...@``); benches/deck.py resolves them against the netlist simulated, and the
+       trim bench uses the same lookup (measure/devices.py, with tests).
+     - CI: those benches at every corner on the extracted leaves.
+   * - L2
+     - Capacitance-only extraction and position-blind mismatch hide gradients, so no row
+       sees a matched group drawn off-centre.
+     - moderate
+     - The centroid check covers the RF quad, the CMFB pair and load, and the bias
+       mirrors, with tests on made-up layouts of every listed cell.
+     - CI: ``make centroid``; unit tests.
+   * - L3
+     - LVS does not compare resistor bodies, so the IF-shunt fault patched in the
+       schematic alone would leave the drawn core as it was.
+     - minor
+     - The fault's patch changes the layout script as well.
+     - CI: the rfcore_shunt_decimal fault, caught by conv_gain.
+
 Feedback loops and self-biased blocks
 -------------------------------------
 
@@ -390,11 +467,13 @@ its stability or start-up.
      - Phase margin at the slowest corner; the IF common-mode pole as second pole.
      - CI: cmfb, Middlebrook loop gain in both frozen phases at every corner (row
        cmfb_pm, at least 60 deg) and the common-mode pole; startup settles cm to its .op.
-   * - LO buffer first stage, p gate self-biased from its own output through 5.5 kohm
+   * - LO buffer's two centred stages, each p gate self-biased from its own output
+       through 5.5 kohm
      - A second operating point or a slow bias after a change of the LO level.
-     - CI: startup compares both buffers' self-bias nodes with the .op at the end of the
-       ramp at every corner; chain checks that the LO alternates the pairs (overlap_pct
-       fails with an error otherwise).
+     - CI: startup compares both buffers' self-bias nodes (g1p, g2p) and the idle-low
+       node x3 with the .op at the end of the ramp at every corner; chain checks that the
+       LO alternates the pairs (overlap_pct fails with an error otherwise) at three LO
+       levels.
    * - Bias leaf: replicas and source followers (RF replica on a tail replica and a
        follower from vbtail2; main pair and cascode replicas on followers ym, yc)
      - These are open mirrors and followers, with no closed loop of their own; a

@@ -18,6 +18,12 @@ USAGE = "usage: centroid.py GDS CELL"
 # Every unit is an instance of a cell named CELL_GROUP_MEMBER, and every member but the
 # dummies must share one centroid (the mean of its instances' centres).
 GROUPS = {
+    "rfcore": {
+        "quad": ("m1", "m2", "m3", "m4", "dummy"),
+        "tail": ("a", "b", "dummy"),
+        "load": ("p", "n", "dummy"),
+        "share": ("p", "n", "dummy"),
+    },
     "bias": {
         "pm": ("mp0", "mp1", "mp2", "mp3", "mp4", "mp5", "mp6", "mp8", "mp9", "dummy"),
         "nmir": ("mn0", "mn1"),
