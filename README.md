@@ -18,10 +18,11 @@ trim code is a pin bus, set once per die at 25 C and 1.5 V.
 ```
 
 Leaf cells are xschem schematics (`xschem/`), netlisted into `build/netlist/`; the level
-above them is hand-written SPICE (`spice/orpwell.spice`). The IF amplifier and the current
-DAC are drawn by Magic Tcl scripts (`layout/`) into `build/layout/`, and the sign-off
-simulates their extracted netlists. Benches are plain ngspice decks (`benches/`), except the
-trim and the model bench, commands (`benches/trim.py`, `benches/model.py`). A real-number
+above them is hand-written SPICE (`spice/orpwell.spice`). Every leaf is drawn by a Magic
+Tcl script (`layout/`) into `build/layout/`, and the sign-off simulates their extracted
+netlists. Benches are plain ngspice decks (`benches/`); those that probe devices run through
+`benches/deck.py`, which finds each device by its terminals in the netlist simulated. The
+trim and the model bench are commands (`benches/trim.py`, `benches/model.py`). A real-number
 SystemVerilog model (`model/orpwell.sv`) with its self-checking testbench serves chip-level
 simulation. The measurement code (`measure/`) and the layout check (`layout/centroid.py`)
 have their own tests (`tests/`); planted faults are in `tests/faults/`. The datasheet is
@@ -37,10 +38,15 @@ have their own tests (`tests/`); planted faults are in `tests/faults/`. The data
   feedback, and a res_high_po shunt of about 0.54 kohm a side whose midpoint is the
   common-mode sense. The shunt sets the IF node near 0.49 kohm a side and the conversion
   gain near 26 dB, so that a -40 dBm tone stays inside the IF amplifier's cancelled range.
-- lobuf: an AC-coupled split-gate first stage (n gate from a resistor-fed replica, p gate
-  self-biased from its own output), an AC-coupled second stage, then two inverters; no
-  stage idles at its threshold, so the buffers draw 0.1-0.35 mA with the LO stopped.
-- cmfb: five-transistor error amplifier with its dominant-pole MIM on vcmfb.
+  A 0.29 pF MIM from each IF node to vss halves the common-mode ripple at twice the LO
+  frequency that the pairs' hand-over leaves there, which would otherwise cost the IF
+  amplifier gain.
+- lobuf: two AC-coupled self-centred stages (n gate from a resistor-fed replica, p gate
+  self-biased from the stage's own output), an AC-coupled stage that idles low, then two
+  inverters. The centred stages keep the duty near half from 0.42 to 0.9 V peak to peak of
+  LO a side; no stage idles at a trip point, so the buffers draw 0.27-0.79 mA with the LO
+  stopped.
+- cmfb: five-transistor error amplifier with its dominant-pole MIM (6.8 pF) on vcmfb.
 - ifamp: AC-coupled NMOS main pair (150 uA tail) with NMOS cascodes and an lvt PMOS mirror;
   an auxiliary PMOS pair at low overdrive, drains crossed onto the cascode sources, whose
   tail is the current DAC.
@@ -49,7 +55,8 @@ have their own tests (`tests/`); planted faults are in `tests/faults/`. The data
   series switch and an inverter per bit.
 - iftest: per side an 8 kohm res_high_po from the test pin and an lvt PMOS switch
   (200/0.35, its well on the IF node) onto the core's IF node, closed by test_en; open, it
-  adds about 60 fF to each IF node.
+  adds about 230-270 fF to each IF node (the switch's gate-to-well capacitance, extracted
+  cell with the test pins at vss; iftest's own configuration).
 - bias: every level from the 10 uA iref, through mirrors that keep their current with
   0.15 V across them at 1.4 V; replicas for the RF gate bias and the IF amplifier's levels,
   whose tail and drain levels come from source followers that track the devices' overdrive
@@ -64,7 +71,7 @@ to the plan while building.
 | pin | what it is |
 |---|---|
 | rfg_p, rfg_n | RF inputs at the pair gates; the series gate inductors (L_G up to 10 nH) stand outside the macro, each gate has its shunt MIM inside |
-| lo_p, lo_n | LO, 2.44 GHz differential, about 0.6 V peak to peak a side from 50 ohm; AC-coupled inside |
+| lo_p, lo_n | LO, 2.44 GHz differential, 0.42 to 0.9 V peak to peak a side (0.6 nominal) from 50 ohm; AC-coupled inside |
 | if_out | IF amplifier output, single-ended, for 2 pF in parallel with 10 kohm returned to the next stage's common mode (0.75 V) |
 | iref | bias current, 10 uA into the pin |
 | trim0 .. trim3 | trim code, static CMOS levels (trim0 the least significant bit); code 0 turns the auxiliary pair off |
@@ -98,15 +105,25 @@ out.
 
 ## Layout
 
-The IF amplifier and the current DAC are drawn by Magic Tcl scripts that place the kit's
-devices and draw their own wires (`make layout`). The matched groups (main pair, aux pair,
-PMOS mirror; the DAC's four bits) are common-centroid between dummies; `make centroid`
-reads the GDS with KLayout's module and holds each group's centroids within 10 nm.
-`signoff run signoff/ifamp.toml` and `signoff/idac.toml` check DRC (KLayout and Magic) and
-LVS (netgen) and extract them; `make pngs` draws the pictures below.
+Every leaf is drawn by a Magic Tcl script that places the kit's devices and draws its own
+wires (`make layout`). The matched groups (the RF quad, the core's tails, loads and CMFB
+shares; the CMFB input pair and load; the bias leaf's mirrors; the IF amplifier's main pair,
+aux pair and PMOS mirror; the DAC's four bits) are common-centroid between dummies;
+`make centroid` reads the GDS with KLayout's module and holds each group's centroids within
+10 nm. Each leaf has a configuration of its own (`signoff/LEAF.toml`) that checks DRC
+(KLayout and Magic) and LVS (netgen), extracts it and judges one row of the leaf alone at
+three corners. `make extracted` runs Magic's extraction of each leaf and merges its alike
+fingers into one instance each (`layout/merge_fingers.py`), the netlist that every
+configuration simulates: the same circuit in half the CPU time (design note: extraction
+with fingers merged). `make pngs` draws the pictures below.
 
+![RF core layout](doc/layout_rfcore.png)
+![LO buffer layout](doc/layout_lobuf.png)
 ![IF amplifier layout](doc/layout_ifamp.png)
 ![DAC layout](doc/layout_idac.png)
+![Bias layout](doc/layout_bias.png)
+![CMFB layout](doc/layout_cmfb.png)
+![IF test path layout](doc/layout_iftest.png)
 
 ## Results
 
@@ -160,9 +177,10 @@ Open items (rows not met yet, parts not built yet, thin margins) are listed in
 The project needs `signoff`, the sign-off command of this design environment (read
 `signoff help`). CI runs `signoff run` whole on each configuration in `signoff/`:
 `orpwell.toml` (the specification's rows and the project's own, over the specification's
-corners and mismatch samples, with the planted circuit fault), `ifamp.toml` and `idac.toml`
-(each drawn cell's DRC, LVS, extraction and one row of its own at three corners; the DAC's
-with the planted layout fault). Each run's last line is its verdict, and only
+corners and mismatch samples, with the planted circuit faults), and one configuration for
+each leaf, `rfcore.toml`, `lobuf.toml`, `cmfb.toml`, `bias.toml`, `iftest.toml`,
+`ifamp.toml` and `idac.toml` (each drawn cell's DRC, LVS, extraction and one row of its own
+at three corners; the RF core's and the DAC's with their planted layout faults). Each run's last line is its verdict, and only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the
 list of open items, `signoff/pending`, which CI prints.
 
