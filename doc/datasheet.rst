@@ -107,7 +107,7 @@ sign-off run (rfg_dc_v, out_dc_v, iref_pin_v; schematic, IF amplifier extracted)
    * - lo_p, lo_n
      - signal, LO
      - input
-     - 0.6 V peak to peak a side about 0 V, 50 ohm, 50 ps edges
+     - 0.42 to 0.9 V peak to peak a side about 0 V (0.6 nominal), 50 ohm, 50 ps edges
      - LO, 2.44 GHz differential, AC-coupled inside
    * - if_out
      - signal, analog
@@ -196,8 +196,10 @@ Electrical characteristics
 
 Every row of the specification and of the project is given at each corner, with the worst
 mismatch seed where the row has seeds and the netlist that made it. The figures come from
-one whole sign-off run of each configuration (``signoff run signoff/orpwell.toml``,
-``signoff/ifamp.toml`` and ``signoff/idac.toml``); the date of the run heads the tables.
+one whole sign-off run of each configuration (``signoff run signoff/orpwell.toml`` and
+each leaf's own, ``signoff/LEAF.toml``); the date of the run heads the tables. Every leaf is
+drawn, and the Netlist column names the netlist of the leaves that made each figure. Rows
+taken at the ends of the LO range give the worse end at each corner.
 "IF amplifier and DAC extracted" means that these two cells are simulated from their
 extracted layouts (Magic, capacitance) and every other leaf from its schematic. The model
 row compares the model with the transistors at the same corner. Stretch rows are printed
@@ -340,10 +342,12 @@ Bias current
    10 uA; the trim is valid only at the current it was made with.
 
 LO level
-   The LO buffers are AC-coupled and square the LO; the figures hold for 0.6 V peak to peak
-   a side from 50 ohm with 50 ps edges. Both RF pairs must switch fully (the lo_switching
-   row); a smaller or slower LO makes the core a modulated transconductor, which lowers
-   the gain and raises the noise.
+   The LO buffers are AC-coupled and square the LO. The figures hold from 0.42 to 0.9 V
+   peak to peak a side from 50 ohm with 50 ps edges (0.6 V nominal): the RF pairs switch
+   fully (lo_switching_range), the pair sources stay at or below 1.8 V
+   (tail_vds_range) and the conversion gain holds (conv_gain_range) at both ends of that
+   range at every corner. A smaller or slower LO makes the core a modulated
+   transconductor, which lowers the gain and raises the noise.
 
 Gate inductor
    Each RF input needs a series inductor outside the macro (bond wire, package or SoC
@@ -359,8 +363,9 @@ IF load
 
 Test pins in operation
    Tie ift_p and ift_n to vss and hold test_en low whenever the macro is in use. The open
-   path adds about 60 fF to each IF node in the schematic, and its switch's well more once
-   drawn. The test path is meant for the tester's trim alone.
+   path adds about 230-270 fF to each IF node (the switch's gate-to-well capacitance, with
+   its well on the IF node; iftest's own configuration, extracted). The test path is meant
+   for the tester's trim alone.
 
 Trim code
    trim[3:0] are static inputs. Code 0 turns the auxiliary pair off (its tail node then
@@ -370,13 +375,25 @@ Trim code
 Layout
 ======
 
-The IF amplifier and the DAC are drawn by Magic Tcl scripts (layout/ifamp.tcl,
-layout/idac.tcl) that place the kit's devices and draw their own wires; their DRC (KLayout
-and Magic) and LVS (netgen) are clean in ``signoff run signoff/ifamp.toml`` and
-``signoff/idac.toml``. Matched groups are common-centroid between dummies, and
-layout/centroid.py holds each group's centroids within 10 nm (``make centroid``). The DAC's
-30 half units (2, 4, 8 and 16 for the four bits) fill a 4 x 8 array inside a ring of dummy
-units, with every bit's centroid on the array's centre.
+Every leaf is drawn by a Magic Tcl script (layout/LEAF.tcl) that places the kit's devices
+and draws its own wires; each leaf's DRC (KLayout and Magic) and LVS (netgen) are clean in
+its own configuration (``signoff run signoff/LEAF.toml``). Matched groups are
+common-centroid between dummies, and layout/centroid.py holds each group's centroids within
+10 nm (``make centroid``): the RF quad (M1 to M4 in one array), the core's tails, loads and
+CMFB shares, the CMFB input pair and load, the bias leaf's mirrors, the IF amplifier's
+main pair, aux pair and mirror, and the DAC's four bits. The DAC's 30 half units (2, 4, 8
+and 16 for the four bits) fill a 4 x 8 array inside a ring of dummy units, with every
+bit's centroid on the array's centre. The two sides of the IF test path mirror each other.
+The sign-off simulates Magic's extraction (capacitance) of each leaf with its alike fingers
+merged into one instance each, which is the same circuit in half the simulation time.
+
+.. figure:: layout_rfcore.png
+
+   RF core layout.
+
+.. figure:: layout_lobuf.png
+
+   LO buffer layout (placed twice in the macro).
 
 .. figure:: layout_ifamp.png
 
@@ -386,10 +403,21 @@ units, with every bit's centroid on the array's centre.
 
    DAC layout.
 
+.. figure:: layout_bias.png
+
+   Bias layout.
+
+.. figure:: layout_cmfb.png
+
+   CMFB layout.
+
+.. figure:: layout_iftest.png
+
+   IF test path layout.
+
 Open items
 ==========
 
 The rows and parts not met yet stand in signoff/pending, which CI prints. They are the two
 stretch rows (the noise figure estimate and the whole-chain IIP3 on the model), each with
-its attempts in the design notes, and the IF amplifier's and the DAC's own rows, which the
-sign-off counts as schematic because the bias leaf that biases them is not drawn.
+its attempts in the design notes.
