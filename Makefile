@@ -7,9 +7,9 @@ LEAVES := lobuf rfcore cmfb bias ifamp idac iftest
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := ifamp idac cmfb bias iftest
+DRAWN := rfcore ifamp idac cmfb bias iftest
 # drawn cells with matched groups for the centroid check
-MATCHED := ifamp idac cmfb bias
+MATCHED := rfcore ifamp idac cmfb bias
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: all netlists layout extracted centroid pngs chain trim-compare test unit model-tb signoff datasheet clean

@@ -83,7 +83,7 @@ let ib = @IDS xm.xcore rfcore nfet_01v8 if_p|if_n sb@
 wrdata chain_pairs.txt ia ib
 let ifd = v(if_p) - v(if_n)
 let rfd = v(rf_p) - v(rf_n)
-wrdata chain_tran.txt ifd rfd
+wrdata chain_tran.txt ifd rfd v(if_out)
 
 * ---- .ac: IF amplifier gain at 10 MHz ----
 alter @v.xrf.vsp[acmag] = 0

@@ -78,11 +78,14 @@ def main() -> int:
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         rec = fourier.load_wrdata(run / "chain_tran.txt")
-        for name in ("time", "ifd", "rfd"):
+        for name in ("time", "ifd", "rfd", "v(if_out)"):
             if name not in rec:
                 raise ValueError(f"chain_tran.txt has no column {name!r}: {list(rec)}")
         t = rec["time"]
         a_if = fourier.tone(t, rec["ifd"], F_IF, T0, T1)
+        # LO feedthrough, which an sa/sb imbalance of the core raises
+        lo_if = fourier.tone(t, rec["ifd"], F_LO, T0, T1)
+        lo_out = fourier.tone(t, rec["v(if_out)"], F_LO, T0, T1)
         a_rf = fourier.tone(t, rec["rfd"], F_RF, T0, T1)
         ifamp_db = read_ifamp_gain(run / "chain_ac.txt")
         core_db = fourier.db(a_if / V_MATCHED)
@@ -109,6 +112,8 @@ def main() -> int:
     print(f"core_gain_db = {core_db:.3f}")
     print(f"conv_gain_db = {core_db + ifamp_db:.3f}")
     print(f"overlap_pct = {overlap:.2f}")
+    print(f"lo_leak_if_mv = {lo_if * 1e3:.4f}")
+    print(f"lo_leak_out_mv = {lo_out * 1e3:.4f}")
     if direct is not None:
         print(f"rf_pin_direct_mv = {a_rf_direct * 1e3:.4f}")
         print(f"direct_gain_db = {direct:.3f}")

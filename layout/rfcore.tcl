@@ -525,6 +525,7 @@ set x_rfl -12
 set y_rfl 29.0
 set rf_head [expr {$rf_l / 2.0 + 1.05}]
 set rf_ring [expr {$rf_l / 2.0 + 2.645}]
+# No vss metal runs along the top edge: RFL's ring reaches vss through the substrate.
 place $rf_dev $x_rfl $y_rfl 90
 set rfl_y {}
 for {set k 0} {$k < 4} {incr k} { lappend rfl_y [expr {$y_rfl - ($k - 1.5) * 0.83}] }
