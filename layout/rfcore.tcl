@@ -158,7 +158,8 @@ foreach member {p n dummy} {
 # -(w/2 + 0.535) to w/2 - 0.925, its bottom-plate strip on the +x side.
 set cl_dev  [device sky130_fd_pr__cap_mim_m3_1 w 20 l 20]
 set cs_dev  [device sky130_fd_pr__cap_mim_m3_1 w 5 l 5]
-set cg_dev  [device sky130_fd_pr__cap_mim_m3_1 w 9.45 l 9.45]
+set cg_w    7.5
+set cg_dev  [device sky130_fd_pr__cap_mim_m3_1 w $cg_w l $cg_w]
 set cf_dev  [device sky130_fd_pr__cap_mim_m3_1 w 30 l 30]
 set ci_dev  [device sky130_fd_pr__cap_mim_m3_1 w 12 l 12]
 
@@ -415,16 +416,16 @@ set x_cgp -42.5
 set x_cgn -57.0
 place $cg_dev $x_cgp $y_cg h
 place $cg_dev $x_cgn $y_cg
-set cg_top [expr {$y_cg + 4.53}]
+set cg_top [expr {$y_cg + $cg_w / 2.0 - 0.195}]
 foreach xc [list [expr {$x_cgp + 0.73}] [expr {$x_cgn - 0.73}]] yl [list $y_rfp_line $y_rfn_line] {
     via2 $xc $yl
     via3 $xc $yl
     vwire m4 $xc $yl [expr {$cg_top - 0.6}] 0.8
 }
-hwire m4 $y_cg [expr {$x_cgn + 5.4}] [expr {$x_cgp - 5.4}] 0.8
+hwire m4 $y_cg [expr {$x_cgn + $cg_w / 2.0 + 0.675}] [expr {$x_cgp - $cg_w / 2.0 - 0.675}] 0.8
 # CGp's bottom plate to the vss bus
 via2 -45 $y_vss
-vwire m3 -45 $y_vss [expr {$y_cg - 4.825}] 0.4
+vwire m3 -45 $y_vss [expr {$y_cg - $cg_w / 2.0 - 0.1}] 0.4
 
 # right: rfg trunks down to RGp and RGn
 set y_rg -8.4

@@ -87,11 +87,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=CLb model=cap_mim_m3_1 W=20 
 C {devices/lab_pin.sym} 400 270 0 0 {name=l27 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 400 330 0 0 {name=l28 sig_type=std_logic lab=lo_b}
 T {C_LO of pair B, as CLa} 440 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=CGp model=cap_mim_m3_1 W=9.45 L=9.45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=CGp model=cap_mim_m3_1 W=7.5 L=7.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 270 0 0 {name=l29 sig_type=std_logic lab=rfg_p}
 C {devices/lab_pin.sym} 800 330 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {gate shunt MIM, about 0.18 pF: with the 60/0.3 gates (about 0.23 pF) it resonates with the 10 nH L_G at 2.44 GHz} 840 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=CGn model=cap_mim_m3_1 W=9.45 L=9.45 MF=1 spiceprefix=X}
+T {gate shunt MIM, about 0.12 pF: with the 60/0.3 gates (about 0.23 pF) and the drawn gate wiring (about 50 fF) it resonates with the 10 nH L_G near 2.45 GHz} 840 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=CGn model=cap_mim_m3_1 W=7.5 L=7.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 270 0 0 {name=l31 sig_type=std_logic lab=rfg_n}
 C {devices/lab_pin.sym} 1200 330 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {gate shunt MIM of rfg_n, as CGp} 1240 340 0 0 0.2 0.2 {}
