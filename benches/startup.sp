@@ -15,7 +15,7 @@ xdut rfg_p rfg_n lo_p lo_n if_out iref t0 t1 t2 t3 tip_out tin_out ten_out vdd 0
 .save v(if_out) v(xdut.xm.cm) v(vdd)
 .save v(xdut.vbtail) v(xdut.vbtail2) v(xdut.xm.vbrf) v(xdut.xm.vcmref) v(xdut.xm.vbload)
 .save v(xdut.xm.vbn) v(xdut.xm.vbcas) v(xdut.xm.vbmain) v(xdut.xm.vbaux) v(xdut.xm.vbp_dac)
-.save v(xdut.vcmfb) v(xdut.xm.lo_a) v(xdut.xm.lo_b) v(xdut.xm.xlobufa.g1p) v(xdut.xm.xlobufb.g1p) v(xdut.xm.xlobufa.g2p) v(xdut.xm.xlobufb.g2p) v(xdut.xm.xlobufa.x3) v(xdut.xm.xlobufb.x3)
+.save v(xdut.vcmfb) v(xdut.xm.lo_a) v(xdut.xm.lo_b) v(xdut.xm.xlobufa.g1p) v(xdut.xm.xlobufb.g1p) v(xdut.xm.xlobufa.g2p) v(xdut.xm.xlobufb.g2p) v(xdut.xm.xlobufa.g3p) v(xdut.xm.xlobufb.g3p) v(xdut.xm.xlobufa.x4) v(xdut.xm.xlobufb.x4)
 .save v(xdut.xm.xcore.sa) v(xdut.xm.xcore.sb)
 
 .control
@@ -24,9 +24,9 @@ set wr_vecnames
 
 * ---- operating point at the full supply ----
 op
-set nodes = ( if_out xdut.xm.cm xdut.vbtail xdut.vbtail2 xdut.xm.vbrf xdut.xm.vcmref xdut.xm.vbload xdut.xm.vbn xdut.xm.vbcas xdut.xm.vbmain xdut.xm.vbaux xdut.xm.vbp_dac xdut.vcmfb xdut.xm.lo_a xdut.xm.lo_b xdut.xm.xlobufa.g1p xdut.xm.xlobufb.g1p xdut.xm.xlobufa.g2p xdut.xm.xlobufb.g2p xdut.xm.xlobufa.x3 xdut.xm.xlobufb.x3 xdut.xm.xcore.sa xdut.xm.xcore.sb )
+set nodes = ( if_out xdut.xm.cm xdut.vbtail xdut.vbtail2 xdut.xm.vbrf xdut.xm.vcmref xdut.xm.vbload xdut.xm.vbn xdut.xm.vbcas xdut.xm.vbmain xdut.xm.vbaux xdut.xm.vbp_dac xdut.vcmfb xdut.xm.lo_a xdut.xm.lo_b xdut.xm.xlobufa.g1p xdut.xm.xlobufb.g1p xdut.xm.xlobufa.g2p xdut.xm.xlobufb.g2p xdut.xm.xlobufa.g3p xdut.xm.xlobufb.g3p xdut.xm.xlobufa.x4 xdut.xm.xlobufb.x4 xdut.xm.xcore.sa xdut.xm.xcore.sb )
 * one place for each listed node
-let vop = vector(23)
+let vop = vector(25)
 let k = 0
 foreach n $nodes
   let vop[k] = v($n)
@@ -41,7 +41,7 @@ print cm_op_v
 
 * ---- ramp from every node at 0 V ----
 tran 5n 40u 0 20n uic
-let vend = vector(23)
+let vend = vector(25)
 let k = 0
 foreach n $nodes
   let vend[k] = v($n)[length(time) - 1]

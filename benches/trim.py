@@ -184,8 +184,8 @@ def main() -> int:
     try:
         cells = Path(netlist).read_text()
         # aux pair and one unit of each DAC bit, found by their terminals
-        aux = [find(cells, "ifamp", "pfet_01v8", "a2", "auxs")[0][0],
-               find(cells, "ifamp", "pfet_01v8", "a1", "auxs")[0][0]]
+        aux = [find(cells, "ifamp", "pfet_01v8", "a2", "auxs")[0],
+               find(cells, "ifamp", "pfet_01v8", "a1", "auxs")[0]]
         units = [find_unit(cells, "idac", "pfet_01v8_lvt", f"u{k}", "vdd") for k in range(4)]
         margins = [f"v({BODY}.auxs)-v({BODY}.xifamp.a2) {probe(BODY + '.xifamp', aux[0], 'pfet_01v8', 'vdsat')}",
                    f"v({BODY}.auxs)-v({BODY}.xifamp.a1) {probe(BODY + '.xifamp', aux[1], 'pfet_01v8', 'vdsat')}"]

@@ -394,9 +394,9 @@ of revision 4 added lesser points, kept as L1 to L3. Each is kept here as above.
        0.42 V pp LO left lo_a stuck low and nothing mixed; at ss_cold both pairs conducted
        97.6 % of the time and the gain fell to 17.1 dB.
      - serious
-     - A second AC-coupled, self-centred stage ahead of the idle-low stage, and the
-       buffers' replica current doubled, so that the chain switches down to 0.3 V pp at
-       every corner in a scratch deck (design note: lobuf LO range). The specified LO range
+     - Two more AC-coupled, self-centred stages ahead of the idle-low stage (the third
+       after the drawn buffer lost margin), and the buffers' replica current raised
+       (design notes: lobuf LO range, lobuf drawn LO margin). The specified LO range
        is 0.42 to 0.9 V pp a side from 50 ohm, stated in the datasheet.
      - CI: chain at 0.42 and 0.9 V pp at every corner, project rows lo_switching_range,
        tail_vds_range and conv_gain_range, beside the rows at 0.6 V pp.

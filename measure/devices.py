@@ -42,11 +42,11 @@ def _nets(spec: str) -> set[str] | None:
     return None if spec == ANY else {n.lower() for n in spec.split("|")}
 
 
-def find(netlist: str, subckt: str, model: str, drains: str, sources: str) -> list[tuple[str, int]]:
+def find(netlist: str, subckt: str, model: str, drains: str, sources: str) -> list[str]:
     """Every MOS instance of MODEL from DRAINS to SOURCES ('a|b' lists, '*' any net).
 
-    Extraction draws each finger as a device of its own and may swap drain and source,
-    so each match comes with +1 if its drain terminal is on DRAINS, -1 if swapped.
+    Extraction draws each finger as a device of its own and may swap drain and source, so
+    an instance matches in either order.
     """
     want_d, want_s = _nets(drains), _nets(sources)
     if want_d is None and want_s is None:
@@ -57,10 +57,9 @@ def find(netlist: str, subckt: str, model: str, drains: str, sources: str) -> li
         if len(words) < 6 or words[5] != name:
             continue
         d, s = words[1], words[3]
-        if (want_d is None or d in want_d) and (want_s is None or s in want_s):
-            found.append((words[0], 1))
-        elif (want_d is None or s in want_d) and (want_s is None or d in want_s):
-            found.append((words[0], -1))
+        if ((want_d is None or d in want_d) and (want_s is None or s in want_s)) or \
+                ((want_d is None or s in want_d) and (want_s is None or d in want_s)):
+            found.append(words[0])
     if not found:
         raise DeviceError(f"no {model} from {drains} to {sources} in subcircuit {subckt}")
     return found
@@ -77,7 +76,7 @@ def find_unit(netlist: str, subckt: str, model: str, out: str, supply: str) -> l
             inner = s if d == out.lower() else d
             if inner == supply.lower():
                 return [words[0]]
-            return [find(netlist, subckt, model, inner, supply)[0][0], words[0]]
+            return [find(netlist, subckt, model, inner, supply)[0], words[0]]
     raise DeviceError(f"no {model} on {out} in subcircuit {subckt}")
 
 
@@ -87,16 +86,19 @@ def probe(path: str, inst: str, model: str, what: str) -> str:
 
 def current_sum(netlist: str, path: str, subckt: str, model: str, drains: str,
                 sources: str) -> str:
-    """An ngspice expression of the summed drain current, drains to sources."""
-    terms = [("+" if sign > 0 else "-") + probe(path, inst, model, "id")
-             for inst, sign in find(netlist, subckt, model, drains, sources)]
-    return "(" + " ".join(terms).lstrip("+") + ")"
+    """An ngspice expression of the summed drain current of the matching instances.
+
+    ngspice's BSIM4 reports id in the device's own direction of conduction, whichever
+    terminal the netlist names drain, so the fingers' currents simply add.
+    """
+    terms = [probe(path, inst, model, "id") for inst in find(netlist, subckt, model, drains, sources)]
+    return "(" + " + ".join(terms) + ")"
 
 
 def parameter(netlist: str, path: str, subckt: str, model: str, drains: str, sources: str,
               what: str) -> str:
     """One device parameter (vdsat, gm) of the first matching instance."""
-    inst, _ = find(netlist, subckt, model, drains, sources)[0]
+    inst = find(netlist, subckt, model, drains, sources)[0]
     return probe(path, inst, model, what)
 
 

@@ -29,20 +29,22 @@ X1 u0 vg mid vdd sky130_fd_pr__pfet_01v8_lvt w=8.6 l=1
 """
 
 
-def test_every_finger_found_with_its_orientation():
+def test_every_finger_found_in_either_order():
     found = devices.find(CORE, "rfcore", "nfet_01v8", "if_p|if_n", "sa")
-    assert found == [("x0", 1), ("x1", -1)]
+    assert found == ["x0", "x1"]
 
 
-def test_current_sum_subtracts_a_swapped_finger():
+def test_current_sum_adds_every_finger():
+    # ngspice reports id in each device's own direction of conduction, so a swapped
+    # finger adds like the others
     expr = devices.current_sum(CORE, "xm.xcore", "rfcore", "nfet_01v8", "if_p|if_n", "sa")
-    assert expr == ("(@m.xm.xcore.x0.msky130_fd_pr__nfet_01v8[id] "
-                    "-@m.xm.xcore.x1.msky130_fd_pr__nfet_01v8[id])")
+    assert expr == ("(@m.xm.xcore.x0.msky130_fd_pr__nfet_01v8[id] + "
+                    "@m.xm.xcore.x1.msky130_fd_pr__nfet_01v8[id])")
 
 
 def test_any_drain_and_model_kept_apart():
-    assert devices.find(CORE, "rfcore", "pfet_01v8", "*", "vdd") == [("x5", 1)]
-    assert devices.find(CORE, "rfcore", "nfet_01v8", "sa", "vss") == [("x3", 1)]
+    assert devices.find(CORE, "rfcore", "pfet_01v8", "*", "vdd") == ["x5"]
+    assert devices.find(CORE, "rfcore", "nfet_01v8", "sa", "vss") == ["x3"]
     # the lvt model is not the plain one
     with pytest.raises(devices.DeviceError):
         devices.find(CORE.replace("pfet_01v8 ad", "pfet_01v8_lvt ad"), "rfcore", "pfet_01v8", "*", "vdd")

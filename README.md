@@ -41,7 +41,7 @@ have their own tests (`tests/`); planted faults are in `tests/faults/`. The data
   A 0.29 pF MIM from each IF node to vss halves the common-mode ripple at twice the LO
   frequency that the pairs' hand-over leaves there, which would otherwise cost the IF
   amplifier gain.
-- lobuf: two AC-coupled self-centred stages (n gate from a resistor-fed replica, p gate
+- lobuf: three AC-coupled self-centred stages (n gate from a resistor-fed replica, p gate
   self-biased from the stage's own output), an AC-coupled stage that idles low, then two
   inverters. The centred stages keep the duty near half from 0.42 to 0.9 V peak to peak of
   LO a side; no stage idles at a trip point, so the buffers draw 0.27-0.79 mA with the LO
