@@ -7,7 +7,7 @@ LEAVES := lobuf rfcore cmfb bias ifamp idac iftest
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := rfcore ifamp idac cmfb bias iftest
+DRAWN := rfcore lobuf ifamp idac cmfb bias iftest
 # drawn cells with matched groups for the centroid check
 MATCHED := rfcore ifamp idac cmfb bias
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)

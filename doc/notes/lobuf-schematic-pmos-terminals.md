@@ -11,3 +11,8 @@
 - Fix: the pfets' top pin carries the source again; the netlist reads XMP1 x1 g1p vdd vdd as
   before, and the chain bench's sum reads +437 uA at tt.
 - Run: `signoff sim signoff/orpwell.toml chain --corner tt` before and after.
+- Later: that sign came from the lookup, not from ngspice. ngspice's BSIM4 reports id in each
+  device's own direction of conduction, whichever terminal the netlist names drain (a
+  one-device deck with drain and source exchanged gave the same id), so the extracted
+  buffer's pfets, which Magic names in either order, again read -336 uA at tt. The lookup
+  now adds every matching instance as it is (measure/devices.py).
