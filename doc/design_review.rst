@@ -396,7 +396,7 @@ of revision 4 added lesser points, kept as L1 to L3. Each is kept here as above.
      - serious
      - Two more AC-coupled, self-centred stages ahead of the idle-low stage (the third
        after the drawn buffer lost margin), and the buffers' replica current raised
-       (design notes: lobuf LO range, lobuf drawn LO margin). The specified LO range
+       (design notes: lobuf LO range, lobuf layout LO margin). The specified LO range
        is 0.42 to 0.9 V pp a side from 50 ohm, stated in the datasheet.
      - CI: chain at 0.42 and 0.9 V pp at every corner, project rows lo_switching_range,
        tail_vds_range and conv_gain_range, beside the rows at 0.6 V pp.

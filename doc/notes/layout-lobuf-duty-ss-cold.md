@@ -20,3 +20,21 @@
 - Run: `signoff run signoff/lobuf.toml` (extracted, three corners) and `signoff sim
   signoff/lobuf.toml lobuf_cell --schematic` at the same corners; the copies above were
   not kept. Mismatch was not simulated.
+- Later: with the third centred stage in the schematic and the drawing of the LO margin
+  note (design note: lobuf layout, LO margin), out's high time on the extracted cell is
+  50.95, 54.51 and 47.83 % at tt, ss_cold and ff_hot (schematic 51.31, 58.76 and 48.40 %),
+  and 45.4 % at ss_hot in a copy of the run (schematic 48.9 %). The duty trim is now MP5,
+  the inverter's pfet (20/0.15). Copies of the runs made with signoff's start-up file, with
+  MP5 at other widths in the extracted netlist (same four fingers, the drawn wiring kept),
+  gave the high times below.
+
+  | MP5 (um) | tt (%) | ss_cold (%) | ss_hot (%) | ff_hot (%) |
+  |---|---|---|---|---|
+  | 18 | 54.5 | 59.7 | 49.8 | 50.2 |
+  | 20 | 50.9 | 54.5 | 45.4 | 47.8 |
+  | 22 | 49.5 | 50.0 | 43.0 | 46.2 |
+  | 24 | 46.9 | 46.5 | 40.5 | 46.3 |
+
+  At 16 um ss_cold rose to 75.3 % (swing 0.732 V), and at 14 um out stopped there. The
+  schematic's 20 um keeps every corner within 4.6 points of half, the closest of these
+  widths, so no change is proposed.

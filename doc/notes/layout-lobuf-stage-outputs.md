@@ -22,3 +22,6 @@
   the row had no value at ss_cold) and after it (SIGNOFF PASS, swing 1.221, 1.006 and
   1.323 V at tt, ss_cold and ff_hot, extracted); `signoff sim signoff/lobuf.toml lobuf_cell
   --schematic` at the same corners.
+- Later: the row was redrawn for the third centred stage, one more column of the same kind
+  (design note: lobuf layout, LO margin). The stage outputs x1-x3 carry 15.4-15.6 fF to the
+  supplies, the idle-low stage's output x4 9.5 fF and the inverter's output x5 10.9 fF.

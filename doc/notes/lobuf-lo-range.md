@@ -28,4 +28,4 @@
 - Runs: `signoff sim signoff/orpwell.toml chain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
   --at lopp=0.42,0.6,0.9 -j 2` before and after; the scratch deck above at 0.3-0.9 V pp.
 - Later: drawn and extracted, the buffer switched no more at ss_hot at 0.42 V pp (design
-  note: lobuf drawn LO margin), and a third centred stage was added with RRN at 30 um.
+  note: lobuf layout LO margin), and a third centred stage was added with RRN at 30 um.
