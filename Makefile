@@ -12,7 +12,7 @@ DRAWN := rfcore lobuf ifamp idac cmfb bias iftest
 MATCHED := rfcore ifamp idac cmfb bias
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists layout extracted centroid pngs chain trim-compare test unit model-tb signoff datasheet clean
+.PHONY: all netlists layout extracted schematic centroid pngs chain trim-compare test unit model-tb signoff datasheet clean
 all: netlists layout
 
 netlists: $(NETLISTS)
@@ -77,6 +77,18 @@ model-tb:
 signoff: netlists layout extracted
 	@for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 	signoff run signoff/orpwell.toml
+
+# Outside CI: the whole macro's benches on the schematic at every corner, for the
+# datasheet's comparison with the extracted sign-off (about 60 CPU-min). A missed row
+# still leaves its figures, which the datasheet shows.
+BENCHES := chain model trim psrr cmfb startup noise
+schematic: netlists
+	@for bench in $(BENCHES); do \
+	  signoff sim signoff/orpwell.toml $$bench --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
+	    --schematic --out build/signoff/schematic_$$bench > build/signoff/schematic_$$bench.log 2>&1; \
+	  test -s build/signoff/schematic_$$bench/spec/values.csv \
+	    || { tail -5 build/signoff/schematic_$$bench.log; exit 1; }; \
+	done
 
 # Outside CI: the datasheet's tables and curves from the last sign-off runs.
 datasheet:

@@ -135,6 +135,30 @@ def results_block() -> list[str]:
     return lines
 
 
+def compare_block() -> list[str]:
+    """The whole macro's rows on the schematic (`make schematic`) beside the sign-off's
+    extracted run: the worst value of each over every corner, setting and seed."""
+    extracted, _ = values("orpwell")
+    rows, _ = config_data(ROOT / "signoff/orpwell.toml")
+    lines = [".. list-table:: The whole macro's rows, schematic and extracted", "   :header-rows: 1",
+             "", "   * - Row", "     - Limit", "     - Unit", "     - Schematic, worst",
+             "     - Extracted, worst", "     - Extracted less schematic"]
+    for row in rows:
+        bench = row["figure"].split(".")[0]
+        schematic, _ = values(f"schematic_{bench}")
+        got_s, got_x = schematic.get(row["name"]), extracted.get(row["name"])
+        if not got_s or not got_x:
+            raise DataError(f"row {row['name']}: no schematic or no extracted figure")
+        if row.get("corners"):
+            keep = lambda w: w.split(" ")[0] in row["corners"]  # noqa: E731
+            got_s = {w: v for w, v in got_s.items() if keep(w)}
+        s_val, x_val = worst(row, got_s)[1], worst(row, got_x)[1]
+        lines += [f"   * - {row['name']}", f"     - {limit_text(row)}",
+                  f"     - {row.get('unit', '')}", f"     - {number(s_val)}",
+                  f"     - {number(x_val)}", f"     - {number(x_val - s_val)}"]
+    return lines + [""]
+
+
 # ---------------------------------------------------------------------------------------
 # curves
 # ---------------------------------------------------------------------------------------
@@ -258,7 +282,7 @@ def curve_psrr() -> None:
 
 def main() -> int:
     try:
-        block = results_block()
+        block = results_block() + compare_block()
         curve_im3()
         curve_gain_if()
         curve_psrr()

@@ -199,7 +199,8 @@ check, then every sign-off configuration):
 
     make test
 
-Outside CI: `make datasheet` (the datasheet's tables and curves from the last sign-off
-runs), `make trim-compare` (IM3 against code through the test path with the LO
+Outside CI: `make schematic` (the whole macro's benches on the schematic at every corner,
+for the datasheet's comparison of schematic and extracted figures), `make datasheet` (the
+datasheet's tables and curves from the last sign-off runs), `make trim-compare` (IM3 against code through the test path with the LO
 stopped, beside the LO running with an RF two-tone, at tt, about 50 minutes on 4 cores) and
 the crossings of the specification's ranges (design note: corner crossings).
