@@ -37,7 +37,9 @@ V_MATCHED = math.sqrt(2.0 * 100.0 * 1e-7)
 # ---- the configurations, in the datasheet's order ----
 CONFIGS = [(name, f"signoff/{name}.toml") for name in
            ("orpwell", "rfcore", "lobuf", "cmfb", "bias", "iftest", "ifamp", "idac")]
-NETLIST = {"layout": "extracted", "schematic": "schematic"}
+# signoff's netlist column: "layout" for a drawn cell's own rows, "configured" for a kind
+# models run on the configuration's netlists (every leaf's extraction here)
+NETLIST = {"layout": "extracted", "configured": "extracted", "schematic": "schematic"}
 
 
 class DataError(Exception):
@@ -149,9 +151,9 @@ def compare_block() -> list[str]:
         got_s, got_x = schematic.get(row["name"]), extracted.get(row["name"])
         if not got_s or not got_x:
             raise DataError(f"row {row['name']}: no schematic or no extracted figure")
-        if row.get("corners"):
-            keep = lambda w: w.split(" ")[0] in row["corners"]  # noqa: E731
-            got_s = {w: v for w, v in got_s.items() if keep(w)}
+        # the corners that the sign-off ran the row at
+        ran = {w.split(" ")[0] for w in got_x}
+        got_s = {w: v for w, v in got_s.items() if w.split(" ")[0] in ran}
         s_val, x_val = worst(row, got_s)[1], worst(row, got_x)[1]
         lines += [f"   * - {row['name']}", f"     - {limit_text(row)}",
                   f"     - {row.get('unit', '')}", f"     - {number(s_val)}",
