@@ -2,6 +2,8 @@
 # bias.tcl  bias leaf layout, centred mirror arrays
 # ------------------------------------------------------------------
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # ------------------------------------------------------------------
 # drawing helpers
 # ------------------------------------------------------------------
@@ -9,41 +11,6 @@
 # (stripes at (k - nf/2)(l + 0.29) from a device's centre, gate pads 0.16 um
 # past the diffusion, ring bars 0.34 um outside it), so a generator that moves
 # them fails LVS.
-proc grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 {w 0.3}} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
-}
-
-proc vwire {layer x y1 y2 {w 0.3}} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# m1 to m2: m1 runs along the stripe (y), m2 along the bus (x)
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    square via1 $x $y 0.26
-}
-
-# m2 to m3
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.19}] [expr {$y - 0.15}] [expr {$x + 0.19}] [expr {$y + 0.15}]
-    square m3 $x $y 0.4
-    square via2 $x $y 0.28
-}
 
 # stripe to an m3 trunk
 proc via12 {x y} {
@@ -51,31 +18,11 @@ proc via12 {x y} {
     via2 $x $y
 }
 
-# vertical guard ring bar to an m2 bus: li, m1 and m2 stacked
-proc ringtap {x y} {
-    rect m1 [expr {$x - 0.19}] [expr {$y - 0.25}] [expr {$x + 0.19}] [expr {$y + 0.25}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.2}] [expr {$x + 0.085}] [expr {$y + 0.2}]
-    via1 $x $y
-}
-
 # horizontal ring bar to another below it, in m1
 proc ringlink {x y1 y2} {
     vwire m1 $x $y1 $y2
     square mcon $x $y1 0.17
     square mcon $x $y2 0.17
-}
-
-proc place {cell x y {orient ""}} {
-    box values 0 0 0 0
-    if {$orient == ""} {
-        getcell $cell child 0 0 parent [grid $x]um [grid $y]um
-    } else {
-        getcell $cell $orient child 0 0 parent [grid $x]um [grid $y]um
-    }
-}
-
-proc device {gen args} {
-    return [magic::gencell_makecell sky130::$gen {*}$args]
 }
 
 # ------------------------------------------------------------------
@@ -603,10 +550,6 @@ square mcon $x_str_ring $y_link 0.17
 # ------------------------------------------------------------------
 # ports
 # ------------------------------------------------------------------
-proc pin {name layer x y} {
-    box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
-    label $name c $layer
-}
 set y_pins [expr {$y_rep + 7.0}]
 pin iref    m3 $x_iref 8.0
 pin vbtail  m3 $x_vbtail $y_pins

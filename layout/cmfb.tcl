@@ -2,6 +2,8 @@
 # cmfb.tcl  common-mode error amplifier layout, centred pairs
 # ------------------------------------------------------------------
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # ------------------------------------------------------------------
 # drawing helpers
 # ------------------------------------------------------------------
@@ -9,68 +11,11 @@
 # generator puts the terminals (stripes at +-(l + 0.29)/2 from a unit's centre,
 # gate pads 0.16 um past the diffusion, ring bars 0.34 um outside it, shared by
 # a row's units), so a generator that moves them fails LVS.
-proc grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 {w 0.3}} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
-}
-
-proc vwire {layer x y1 y2 {w 0.3}} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# li to m1 (mcon): 0.06 of m1 around the cut
-proc via0 {x y} {
-    square m1 $x $y 0.29
-    square mcon $x $y 0.17
-}
-
-# m1 to m2: m1 runs along the stripe (y), m2 along the bus (x)
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    square via1 $x $y 0.26
-}
-
-# m2 to m3
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.19}] [expr {$y - 0.15}] [expr {$x + 0.19}] [expr {$y + 0.15}]
-    square m3 $x $y 0.4
-    square via2 $x $y 0.28
-}
-
-# m3 to m4
-proc via3 {x y} {
-    square m3 $x $y 0.44
-    square m4 $x $y 0.44
-    square via3 $x $y 0.32
-}
 
 # vertical ring bar to m1
-proc ringtap {x y} {
+proc ringcontact {x y} {
     rect m1 [expr {$x - 0.19}] [expr {$y - 0.25}] [expr {$x + 0.19}] [expr {$y + 0.25}]
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.2}] [expr {$x + 0.085}] [expr {$y + 0.2}]
-}
-
-proc place {cell x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [grid $x]um [grid $y]um
-}
-
-proc device {gen args} {
-    return [magic::gencell_makecell sky130::$gen {*}$args]
 }
 
 # ------------------------------------------------------------------
@@ -188,7 +133,7 @@ place $tail_dev $x $y
 via1 [expr {$x + 0.645}] $y
 vwire m2 [expr {$x + 0.645}] $y [expr {$y_pair - 1.2}]
 # source to its ring
-ringtap [expr {$x - 1.215}] $y
+ringcontact [expr {$x - 1.215}] $y
 rect m1 [expr {$x - 1.215}] [expr {$y - 0.2}] [expr {$x - 0.53}] [expr {$y + 0.2}]
 # gate to vbn
 vwire m1 $x [expr {$y - 0.8}] $y_vbn 0.26
@@ -283,10 +228,6 @@ hwire m3 $y_vdd $x_via2 [expr {$x_cap1 - $plate_x + 0.1}] 0.4
 # ------------------------------------------------------------------
 # ports
 # ------------------------------------------------------------------
-proc pin {name layer x y} {
-    box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
-    label $name c $layer
-}
 pin cm     m1 0 [expr {$y_pair + 3.9}]
 pin vcmref m1 0 [expr {$y_pair - 3.9}]
 pin vcmfb  m2 6.5 [expr {$y_pair + 1.2}]

@@ -2,6 +2,8 @@
 # iftest.tcl  IF test path layout, sides mirrored about the axis
 # ------------------------------------------------------------------
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # ------------------------------------------------------------------
 # drawing helpers
 # ------------------------------------------------------------------
@@ -9,67 +11,6 @@
 # Wires land where the kit's generator puts the terminals (switch stripes at
 # (k - 4)(l + 0.29) from its centre, gate pads 0.2 um past the diffusion, ring
 # side bars 0.34 um outside it), so a generator that moves them fails LVS.
-proc grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 {w 0.3}} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
-}
-
-proc vwire {layer x y1 y2 {w 0.3}} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# li to m1 (mcon): 0.06 of m1 around the cut
-proc via0 {x y} {
-    square m1 $x $y 0.29
-    square mcon $x $y 0.17
-}
-
-# m1 to m2: m1 runs along the stripe (y), m2 along the strap (x)
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    square via1 $x $y 0.26
-}
-
-# m2 to m3
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.19}] [expr {$y - 0.15}] [expr {$x + 0.19}] [expr {$y + 0.15}]
-    square m3 $x $y 0.4
-    square via2 $x $y 0.28
-}
-
-# vertical guard ring bar to an m2 strap: li, m1 and m2 stacked
-proc ringtap {x y} {
-    rect m1 [expr {$x - 0.19}] [expr {$y - 0.25}] [expr {$x + 0.19}] [expr {$y + 0.25}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.2}] [expr {$x + 0.085}] [expr {$y + 0.2}]
-    via1 $x $y
-}
-
-proc place {cell x y {orient ""}} {
-    box values 0 0 0 0
-    if {$orient == ""} {
-        getcell $cell child 0 0 parent [grid $x]um [grid $y]um
-    } else {
-        getcell $cell $orient child 0 0 parent [grid $x]um [grid $y]um
-    }
-}
-
-proc device {gen args} {
-    return [magic::gencell_makecell sky130::$gen {*}$args]
-}
 
 # ------------------------------------------------------------------
 # devices
@@ -218,10 +159,6 @@ hwire m2 $y_vss [expr {-$x_res - 0.9}] [expr {$x_res + 0.9}]
 # ------------------------------------------------------------------
 # ports
 # ------------------------------------------------------------------
-proc pin {name layer x y} {
-    box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
-    label $name c $layer
-}
 pin if_p    m2 [expr {-$x_sw + $u_trunk}] [expr {$y_top - 0.2}]
 pin if_n    m2 [expr {$x_sw - $u_trunk}] [expr {$y_top - 0.2}]
 pin vdd     m3 -0.22 [expr {$y_top - 0.2}]

@@ -2,6 +2,8 @@
 # lobuf.tcl  LO buffer layout, stages from in to out
 # ------------------------------------------------------------------
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # ------------------------------------------------------------------
 # drawing helpers
 # ------------------------------------------------------------------
@@ -10,50 +12,9 @@
 # (k - nf/2) 0.48 from a device's centre, gate pads alternating top and bottom
 # 0.16 um (nfet) or 0.205 um (pfet) past the diffusion, ring side bars at
 # nf 0.24 + 0.57 from the centre), so a generator that moves them fails LVS.
-proc grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 {w 0.3}} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
-}
-
-proc vwire {layer x y1 y2 {w 0.3}} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# li to m1 (mcon)
-proc via0 {x y} {
-    square m1 $x $y 0.29
-    square mcon $x $y 0.17
-}
-
-# m1 to m2: m1 runs along the stripe (y), m2 along the strap (x)
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    square via1 $x $y 0.26
-}
-
-# m2 to m3
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.19}] [expr {$y - 0.15}] [expr {$x + 0.19}] [expr {$y + 0.15}]
-    square m3 $x $y 0.4
-    square via2 $x $y 0.28
-}
-
-# m3 to m4, pads at the metal3 and metal4 minimum area
-proc via3 {x y} {
+# m3 to m4 with pads at the metal3 and metal4 minimum area
+proc via3_wide {x y} {
     square m3 $x $y 0.6
     square m4 $x $y 0.6
     square via3 $x $y 0.32
@@ -63,27 +24,7 @@ proc via3 {x y} {
 proc stack {x y} {
     via1 $x $y
     via2 $x $y
-    via3 $x $y
-}
-
-# vertical guard ring bar to an m2 strap: li, m1 and m2 stacked
-proc ringtap {x y} {
-    rect m1 [expr {$x - 0.19}] [expr {$y - 0.25}] [expr {$x + 0.19}] [expr {$y + 0.25}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.2}] [expr {$x + 0.085}] [expr {$y + 0.2}]
-    via1 $x $y
-}
-
-proc place {cell x y {orient ""}} {
-    box values 0 0 0 0
-    if {$orient == ""} {
-        getcell $cell child 0 0 parent [grid $x]um [grid $y]um
-    } else {
-        getcell $cell $orient child 0 0 parent [grid $x]um [grid $y]um
-    }
-}
-
-proc device {gen args} {
-    return [magic::gencell_makecell sky130::$gen {*}$args]
+    via3_wide $x $y
 }
 
 # ------------------------------------------------------------------
@@ -448,19 +389,14 @@ rect m3 [expr {$x_out - 0.6}] [expr {$y_mn6 + 0.3}] [expr {$x_out + 0.6}] [expr 
 # ------------------------------------------------------------------
 # ports and probed nets
 # ------------------------------------------------------------------
-proc pin {name layer x y} {
-    box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
-    label $name c $layer
-    port make
-}
 proc netlabel {name layer x y} {
     box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
     label $name c $layer
 }
-pin in   m3 0.3 0
-pin out  m3 $x_out 0
-pin vdd  m3 50 $y_vdd
-pin vss  m3 50 $y_vss
+portpin in   m3 0.3 0
+portpin out  m3 $x_out 0
+portpin vdd  m3 50 $y_vdd
+portpin vss  m3 50 $y_vss
 netlabel x1  m3 [expr {[lindex $x_col 1] + $dx_land}] [expr {$y_cap - 1.2}]
 netlabel x2  m3 [expr {[lindex $x_col 2] + $dx_land}] [expr {$y_cap - 1.2}]
 netlabel x3  m3 [expr {[lindex $x_col 3] + $dx_land}] [expr {$y_cap - 1.2}]

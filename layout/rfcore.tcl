@@ -2,6 +2,8 @@
 # rfcore.tcl  RF core layout, common-centroid quad and mirrored caps
 # ------------------------------------------------------------------
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # ------------------------------------------------------------------
 # drawing helpers
 # ------------------------------------------------------------------
@@ -9,51 +11,9 @@
 # the right. Wires land where the kit's generator puts the terminals (stripes at
 # +-(l + 0.29)/2 from a unit's centre, gate pads 0.16 um past the diffusion, ring bars
 # 0.34 um outside it, shared by a row's units), so a generator that moves them fails LVS.
-proc grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
-        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 {w 0.3}} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
-}
-
-proc vwire {layer x y1 y2 {w 0.3}} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# li to m1 (mcon)
-proc via0 {x y} {
-    square m1 $x $y 0.29
-    square mcon $x $y 0.17
-}
-
-# m1 to m2: m1 runs along the stripe (y), m2 along the track (x)
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    square via1 $x $y 0.26
-}
-
-# m2 to m3
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.19}] [expr {$y - 0.15}] [expr {$x + 0.19}] [expr {$y + 0.15}]
-    square m3 $x $y 0.4
-    square via2 $x $y 0.28
-}
-
-# m3 to m4
-proc via3 {x y} {
+# m3 to m4 with a wider metal3 pad
+proc via3_pad {x y} {
     square m3 $x $y 0.5
     square m4 $x $y 0.44
     square via3 $x $y 0.32
@@ -63,27 +23,7 @@ proc via3 {x y} {
 proc stack {x y} {
     via1 $x $y
     via2 $x $y
-    via3 $x $y
-}
-
-proc place {cell x y {orient ""}} {
-    box values 0 0 0 0
-    if {$orient == ""} {
-        getcell $cell child 0 0 parent [grid $x]um [grid $y]um
-    } else {
-        getcell $cell $orient child 0 0 parent [grid $x]um [grid $y]um
-    }
-}
-
-proc device {gen args} {
-    return [magic::gencell_makecell sky130::$gen {*}$args]
-}
-
-proc pin {name layer x y} {
-    box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um \
-        [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
-    label $name c $layer
-    port make
+    via3_pad $x $y
 }
 
 proc netlabel {name layer x y} {
@@ -326,7 +266,7 @@ foreach y [list [expr {$y_tail + $quad_ring}] [expr {$y_tail - $quad_ring}]] {
 set y_strunk [expr {$y_qt + $t_sb}]
 foreach s {-1 1} {
     vwire m3 [expr {$s * $x_s}] $y_strunk $y_sbar 0.4
-    via3 [expr {$s * $x_s}] $y_sbar
+    via3_pad [expr {$s * $x_s}] $y_sbar
 }
 
 # vss trunks, from the quad's top strap (right: up to CIp) down to the vss bus
@@ -419,7 +359,7 @@ place $cg_dev $x_cgn $y_cg
 set cg_top [expr {$y_cg + $cg_w / 2.0 - 0.195}]
 foreach xc [list [expr {$x_cgp + 0.73}] [expr {$x_cgn - 0.73}]] yl [list $y_rfp_line $y_rfn_line] {
     via2 $xc $yl
-    via3 $xc $yl
+    via3_pad $xc $yl
     vwire m4 $xc $yl [expr {$cg_top - 0.6}] 0.8
 }
 hwire m4 $y_cg [expr {$x_cgn + $cg_w / 2.0 + 0.675}] [expr {$x_cgp - $cg_w / 2.0 - 0.675}] 0.8
@@ -475,7 +415,7 @@ hwire m3 20 $x_vss [expr {$x_cip - 6.83}] 0.4
 set ci_top [expr {$y_ci + 5.805}]
 foreach xc [list [expr {$x_cip - 0.73}] [expr {$x_cin + 0.73}]] yl [list $y_ifp $y_ifn] {
     via2 $xc $yl
-    via3 $xc $yl
+    via3_pad $xc $yl
     vwire m4 $xc $yl [expr {$ci_top - 0.6}] 0.8
 }
 
@@ -516,7 +456,7 @@ set y_cfl 16.2
 place $cf_dev $x_cfl $y_cfl h
 # vbl onto the top plate
 via2 -34.4 $y_vbl
-via3 -34.4 $y_vbl
+via3_pad -34.4 $y_vbl
 hwire m4 $y_vbl -34.4 -37.5 0.8
 # bottom plate to the vdd bus
 rect m3 [expr {$x_cfl + 15.83}] [expr {$y_vdd - 0.2}] -34.8 [expr {$y_vdd + 0.2}]
@@ -581,13 +521,13 @@ foreach s {-1 1} side {a b} {
     if {$s < 0} { set y_tg $y_tga } else { set y_tg $y_tgb }
     via2 $x_tg $y_tg
     vwire m3 $x_tg $y_tg $y_sbar 0.4
-    via3 $x_tg $y_sbar
+    via3_pad $x_tg $y_sbar
     hwire m4 $y_sbar $x_tg [expr {$s * 40}] 0.6
     vwire m4 [expr {$s * 40}] $y_sbar [expr {$y_band - 0.8}] 0.8
 
     # LO input: the C_LO bottom plate down to the bottom edge
     vwire m3 $x_cl [expr {$y_cl - 10.0}] $y_bottom 1.0
-    pin lo_$side m3 $x_cl [expr {$y_bottom + 0.5}]
+    portpin lo_$side m3 $x_cl [expr {$y_bottom + 0.5}]
 
     # tail filter resistor under C_LO: four pieces in series, both ends on the outer side
     set x_rf [expr {$s * 20}]
@@ -608,7 +548,7 @@ foreach s {-1 1} side {a b} {
     hwire m1 $y_tv $xo $x_tv 0.26
     # vbtail_a (vbtail_b): bottom piece down to the bottom edge
     vwire m1 $xo [lindex $pieces 3] [expr {$y_bottom + 0.3}] 0.25
-    pin vbtail_$side m1 $xo [expr {$y_bottom + 0.5}]
+    portpin vbtail_$side m1 $xo [expr {$y_bottom + 0.5}]
     # ring to the filter cap's bottom plate
     set x_ring [expr {$x_rf + $s * $rf_ring}]
     via0 $x_ring $y_rft
@@ -621,16 +561,16 @@ foreach s {-1 1} side {a b} {
 # ------------------------------------------------------------------
 # ports and inner nets
 # ------------------------------------------------------------------
-pin rfg_p    m2 [expr {-$x_edge + 0.5}] $y_rfp_line
-pin rfg_n    m2 [expr {-$x_edge + 0.5}] $y_rfn_line
-pin vcmfb    m2 [expr {-$x_edge + 0.5}] $y_vcmfb
-pin if_p     m2 [expr {$x_edge - 0.5}] $y_ifp
-pin if_n     m2 [expr {$x_edge - 0.5}] $y_ifn
-pin cm       m2 [expr {$x_edge - 0.5}] $rs_bot
-pin vbrf     m2 [expr {$x_edge - 0.5}] $y_rg
-pin vbload   m2 -29.5 $y_vbload
-pin vdd      m2 0 $y_vdd
-pin vss      m2 0 $y_vss
+portpin rfg_p    m2 [expr {-$x_edge + 0.5}] $y_rfp_line
+portpin rfg_n    m2 [expr {-$x_edge + 0.5}] $y_rfn_line
+portpin vcmfb    m2 [expr {-$x_edge + 0.5}] $y_vcmfb
+portpin if_p     m2 [expr {$x_edge - 0.5}] $y_ifp
+portpin if_n     m2 [expr {$x_edge - 0.5}] $y_ifn
+portpin cm       m2 [expr {$x_edge - 0.5}] $rs_bot
+portpin vbrf     m2 [expr {$x_edge - 0.5}] $y_rg
+portpin vbload   m2 -29.5 $y_vbload
+portpin vdd      m2 0 $y_vdd
+portpin vss      m2 0 $y_vss
 netlabel sa  m3 -$x_s [expr {$y_tail - 3}]
 netlabel sb  m3 $x_s [expr {$y_tail - 3}]
 netlabel tga m2 -20 $y_tga
