@@ -20,12 +20,12 @@ pair's tail is a 4-bit current DAC, and its code is trimmed once per die at 25 C
 through the macro's own IF test path. The macro runs from one 1.5 V supply (1.4 to 1.6 V)
 over -20 to 85 C and takes a 10 uA bias current.
 
-The IF amplifier and the DAC are drawn and extracted; the other blocks are schematics. A
-real-number SystemVerilog model (model/orpwell.sv) serves chip-level simulation; its
+Every block is drawn and extracted, and every figure below comes from the extracted
+layouts. A real-number SystemVerilog model (model/orpwell.sv) serves chip-level simulation; its
 parameters come from block runs of the transistors at each corner.
 
-The main figures are listed below, from the whole sign-off run of Section 5 (IF amplifier
-and DAC extracted, other leaves schematic); Section 5 gives every row at every corner.
+The main figures are listed below, from the whole sign-off run of Section 5 (every leaf
+extracted); Section 5 gives every row at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -35,36 +35,36 @@ and DAC extracted, other leaves schematic); Section 5 gives every row at every c
      - Worst corner or seed
      - Limit
    * - Conversion gain, -40 dBm, composed
-     - 26.0 dB
-     - 23.5 dB (ff_hot)
+     - 25.9 dB
+     - 23.8 dB (ff_hot)
      - at least 20 dB at tt, 18 dB at every corner
    * - IF amplifier IM3 after trim, 100 mV a tone
-     - -80.0 dBc
-     - -69.1 dBc (ff_cold, seed 6)
+     - -80.5 dBc
+     - -68.3 dBc (ff_cold, seed 5)
      - at most -50 dBc
    * - IM3 with the code held at the corner
-     - -80.0 dBc
-     - -49.6 dBc (ss_hot, seed 4)
+     - -80.5 dBc
+     - -50.5 dBc (ss_hot, seed 9)
      - at most -44 dBc
    * - Supply rejection, 100 kHz to 10 MHz
-     - -27.2 dB
-     - -25.4 dB (ff_hot)
+     - -25.9 dB
+     - -24.0 dB (ff_hot)
      - at most -20 dB
    * - Supply power, LO running
-     - 6.13 mW
+     - 9.76 mW
      - --
      - at most 10 mW
    * - DSB noise figure, estimate
-     - 14.8 dB
+     - 14.7 dB
      - --
      - 8 dB (stretch, not met)
    * - Whole-chain IIP3 on the model
-     - -17.0 dBm
-     - -17.4 dBm (ff_cold)
+     - -17.1 dBm
+     - -17.6 dBm (ff_cold)
      - -12 dBm (stretch, not met)
    * - Model's conversion gain against the transistors
-     - 0.017 dB
-     - 0.026 dB (ff_cold)
+     - 0.016 dB
+     - 0.027 dB (ff_cold)
      - at most 1 dB
 
 Block diagram
@@ -89,7 +89,7 @@ Pins
 Each pin is listed with its type, direction and allowed range; the layout follows the pin
 lists of the sky130 analog IP of RTimothyEdwards/sky130_ef_ip__rdac3v_8bit (its CACE pin
 description). The DC levels are operating points from the model bench of the whole
-sign-off run (rfg_dc_v, out_dc_v, iref_pin_v; schematic, IF amplifier extracted).
+sign-off run (rfg_dc_v, out_dc_v, iref_pin_v; every leaf extracted).
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +102,7 @@ sign-off run (rfg_dc_v, out_dc_v, iref_pin_v; schematic, IF amplifier extracted)
    * - rfg_p, rfg_n
      - signal, RF
      - input
-     - DC set inside, 1.13 V at tt (1.06-1.21 V over the corners); -40 dBm nominal, 100 ohm differential source
+     - DC set inside, 1.13 V at tt (1.06-1.20 V over the corners); -40 dBm nominal, 100 ohm differential source
      - RF inputs at the pair gates, each with its shunt MIM inside; the series gate inductors (L_G up to 10 nH, Q 10 or better) stand outside
    * - lo_p, lo_n
      - signal, LO
@@ -200,9 +200,8 @@ one whole sign-off run of each configuration (``signoff run signoff/orpwell.toml
 each leaf's own, ``signoff/LEAF.toml``); the date of the run heads the tables. Every leaf is
 drawn, and the Netlist column names the netlist of the leaves that made each figure. Rows
 taken at the ends of the LO range give the worse end at each corner.
-"IF amplifier and DAC extracted" means that these two cells are simulated from their
-extracted layouts (Magic, capacitance) and every other leaf from its schematic. The model
-row compares the model with the transistors at the same corner. Stretch rows are printed
+"Extracted" means that every leaf is simulated from its extracted layout (Magic,
+capacitance, alike fingers merged into one instance each). The model row compares the model with the transistors at the same corner. Stretch rows are printed
 and gate nothing.
 
 .. include:: datasheet_results.rst
@@ -215,7 +214,7 @@ datasheet``).
 
 Figure 6.1 gives IM3 against the trim code at the trim condition (25 C, 1.5 V, 100 mV a
 tone at if_out, through the test path) at the five process corners, on the transistors
-(trim bench, IF amplifier and DAC extracted) and on the model (its own trim search).
+(trim bench, extracted) and on the model (its own trim search).
 
 .. figure:: curve_im3_code.png
 
@@ -358,7 +357,8 @@ Gate inductor
 IF load
    if_out is specified into 2 pF in parallel with 10 kohm to 0.75 V. The load's capacitance
    and the amplifier's output resistance make the output pole near 7.8 MHz at tt (model
-   bench, extracted IF amplifier), which the model carries; a larger load capacitance lowers that pole and the gain at 10 MHz, and a
+   bench, extracted), which the model carries; a larger load capacitance lowers that pole
+   and the gain at 10 MHz, and a
    lower DC level of the load moves if_out's operating point and its swing.
 
 Test pins in operation
