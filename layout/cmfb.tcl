@@ -23,23 +23,6 @@ proc ringcontact {x y} {
 # ------------------------------------------------------------------
 # The centroid check finds each member by its cell name, cmfb_GROUP_MEMBER.
 # A dummy ties gate, drain and source to its guard ring.
-proc unitcell {name dev {tie {}} {pad {}}} {
-    load $name
-    box values 0 0 0 0
-    getcell $dev child 0 0 parent 0 0
-    # short fingers: gate pads lengthened to the m1 minimum area
-    if {$pad != {}} {
-        lassign $pad px py
-        rect m1 -$px [expr {$py - 0.23}] $px [expr {$py + 0.12}]
-        rect m1 -$px [expr {-$py - 0.12}] $px [expr {-$py + 0.23}]
-    }
-    if {$tie != {}} {
-        lassign $tie sx stop pad ring
-        rect m1 [expr {-$sx - 0.115}] [expr {$stop - 0.2}] [expr {$sx + 0.115}] $pad
-        rect m1 -0.2 [expr {$pad - 0.2}] 0.2 [expr {$ring + 0.15}]
-        square mcon 0 $ring 0.17
-    }
-}
 
 # input pair: nfet 5/1, one finger a unit, two units a device
 set pair_w 5
@@ -47,8 +30,8 @@ set pair_l 1
 set pair_dev [device sky130_fd_pr__nfet_01v8 w $pair_w l $pair_l nf 1 guard 1]
 set pair_sx [expr {($pair_l + 0.29) / 2.0}]
 set pair_pitch [expr {$pair_l + 0.29 + 1.14}]
-foreach member {p n} { unitcell cmfb_pair_$member $pair_dev }
-unitcell cmfb_pair_dummy $pair_dev [list $pair_sx [expr {$pair_w / 2.0}] \
+foreach member {p n} { matchedunit cmfb_pair_$member $pair_dev }
+matchedunit cmfb_pair_dummy $pair_dev [list $pair_sx [expr {$pair_w / 2.0}] \
     [expr {$pair_w / 2.0 + 0.39}] [expr {$pair_w / 2.0 + 0.785}]]
 
 # mirror load: 1/0.15 drawn as two 0.5/0.15 units, so that both share a centre
@@ -58,8 +41,8 @@ set load_dev [device sky130_fd_pr__pfet_01v8 w $load_w l $load_l nf 1 guard 1]
 set load_sx 0.22
 set load_pitch 1.58
 set load_pad [list 0.145 [expr {$load_w / 2.0 + 0.435}]]
-foreach member {d o} { unitcell cmfb_load_$member $load_dev {} $load_pad }
-unitcell cmfb_load_dummy $load_dev [list $load_sx [expr {$load_w / 2.0}] \
+foreach member {d o} { matchedunit cmfb_load_$member $load_dev {} $load_pad }
+matchedunit cmfb_load_dummy $load_dev [list $load_sx [expr {$load_w / 2.0}] \
     [expr {$load_w / 2.0 + 0.435}] [expr {$load_w / 2.0 + 0.83}]] $load_pad
 
 # single devices

@@ -85,3 +85,23 @@ proc portpin {name layer x y} {
     pin $name $layer $x $y
     port make
 }
+
+# one unit of a matched group in a cell of its own, NAME; with tie, a dummy whose gate,
+# drain and source meet its guard ring; with pad, short gate pads lengthened to the m1
+# minimum area
+proc matchedunit {name dev {tie {}} {pad {}}} {
+    load $name
+    box values 0 0 0 0
+    getcell $dev child 0 0 parent 0 0
+    if {$pad != {}} {
+        lassign $pad px py
+        rect m1 -$px [expr {$py - 0.23}] $px [expr {$py + 0.12}]
+        rect m1 -$px [expr {-$py - 0.12}] $px [expr {-$py + 0.23}]
+    }
+    if {$tie != {}} {
+        lassign $tie sx stop pad ring
+        rect m1 [expr {-$sx - 0.115}] [expr {$stop - 0.2}] [expr {$sx + 0.115}] $pad
+        rect m1 -0.2 [expr {$pad - 0.2}] 0.2 [expr {$ring + 0.15}]
+        square mcon 0 $ring 0.17
+    }
+}

@@ -17,23 +17,6 @@ source [file join [file dirname [info script]] draw.tcl]
 # ------------------------------------------------------------------
 # The centroid check finds each member by its cell name, ifamp_GROUP_MEMBER.
 # A dummy ties gate, drain and source to its guard ring.
-proc unitcell {name dev {tie {}} {pad {}}} {
-    load $name
-    box values 0 0 0 0
-    getcell $dev child 0 0 parent 0 0
-    # short fingers: gate pads lengthened to the m1 minimum area
-    if {$pad != {}} {
-        lassign $pad px py
-        rect m1 -$px [expr {$py - 0.23}] $px [expr {$py + 0.12}]
-        rect m1 -$px [expr {-$py - 0.12}] $px [expr {-$py + 0.23}]
-    }
-    if {$tie != {}} {
-        lassign $tie sx stop pad ring
-        rect m1 [expr {-$sx - 0.115}] [expr {$stop - 0.2}] [expr {$sx + 0.115}] $pad
-        rect m1 -0.2 [expr {$pad - 0.2}] 0.2 [expr {$ring + 0.15}]
-        square mcon 0 $ring 0.17
-    }
-}
 
 # main pair: nfet 4.5/0.5, one finger a unit, two units a device
 set main_w 4.5
@@ -41,8 +24,8 @@ set main_l 0.5
 set main_dev [device sky130_fd_pr__nfet_01v8 w $main_w l $main_l nf 1 guard 1]
 set main_sx [expr {($main_l + 0.29) / 2.0}]
 set main_pitch [expr {$main_l + 0.29 + 1.14}]
-foreach member {p n} { unitcell ifamp_main_$member $main_dev }
-unitcell ifamp_main_dummy $main_dev [list $main_sx [expr {$main_w / 2}] \
+foreach member {p n} { matchedunit ifamp_main_$member $main_dev }
+matchedunit ifamp_main_dummy $main_dev [list $main_sx [expr {$main_w / 2}] \
     [expr {$main_w / 2 + 0.39}] [expr {$main_w / 2 + 0.785}]]
 
 # aux pair: pfet 8/0.15, one finger a unit, six units a device
@@ -52,8 +35,8 @@ set aux_dev [device sky130_fd_pr__pfet_01v8 w $aux_w l $aux_l nf 1 guard 1]
 set aux_sx 0.22
 set aux_pitch 1.58
 set aux_pad [list 0.145 [expr {$aux_w / 2 + 0.435}]]
-foreach member {p n} { unitcell ifamp_aux_$member $aux_dev {} $aux_pad }
-unitcell ifamp_aux_dummy $aux_dev [list $aux_sx [expr {$aux_w / 2}] \
+foreach member {p n} { matchedunit ifamp_aux_$member $aux_dev {} $aux_pad }
+matchedunit ifamp_aux_dummy $aux_dev [list $aux_sx [expr {$aux_w / 2}] \
     [expr {$aux_w / 2 + 0.435}] [expr {$aux_w / 2 + 0.83}]] $aux_pad
 
 # mirror: lvt pfet 10/2, one finger a unit, eight units a device
@@ -62,8 +45,8 @@ set mir_l 2
 set mir_dev [device sky130_fd_pr__pfet_01v8_lvt w $mir_w l $mir_l nf 1 guard 1]
 set mir_sx [expr {($mir_l + 0.29) / 2.0}]
 set mir_pitch [expr {$mir_l + 0.29 + 1.14}]
-foreach member {d o} { unitcell ifamp_mirror_$member $mir_dev }
-unitcell ifamp_mirror_dummy $mir_dev [list $mir_sx [expr {$mir_w / 2}] \
+foreach member {d o} { matchedunit ifamp_mirror_$member $mir_dev }
+matchedunit ifamp_mirror_dummy $mir_dev [list $mir_sx [expr {$mir_w / 2}] \
     [expr {$mir_w / 2 + 0.435}] [expr {$mir_w / 2 + 0.83}]]
 
 # single devices
