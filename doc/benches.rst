@@ -70,8 +70,10 @@ these estimates.
 2 Chain
 -------
 
-The chain bench (``benches/chain.sp``, then ``benches/chain_post.py``) runs the whole macro
-with the LO running. The RF source drives a -40 dBm tone at 2.48 GHz from 100 ohm
+The chain bench (``benches/chain.sp``, then ``benches/chain_post.py``, both run through
+``benches/deck.py``, Section 15) runs the whole macro with the LO running. The LO level is
+the deck's parameter lopp, 0.6 V peak to peak a side by default; the rows at the ends of
+the LO range run the same deck at 0.42 and 0.9 V. The RF source drives a -40 dBm tone at 2.48 GHz from 100 ohm
 differential, whose matched amplitude is 4.472 mV peak differential (half the 8.944 mV
 source EMF). The trim code is 15. The aux pair's current subtracts from the main pair's,
 so the IF amplifier's gain is lowest at full scale and the gain row then holds at whatever
@@ -113,13 +115,15 @@ The printed figures are listed below.
        Vdsat. Vdsat is the BSIM4 value of the pair A tail at the operating point, both
        tails on vbtail and the LO static.
    * - sa_max_v
-     - The highest pair source voltage in the window, the RF tail's largest Vds.
+     - The highest pair source voltage from the LO's first edge (0-75 ns), the RF tail's
+       largest Vds; the peak comes in the first nanoseconds, before the coupling caps
+       settle.
    * - loa_min, loa_max
      - The lowest and highest output of pair A's LO buffer in the window.
    * - lobuf_run_ua
      - Supply current of both LO buffers, averaged over the window. It is the sum of the
-       channel currents of their devices on vdd (MNR carries all of RRN's current, MPR
-       and MP1-MP4 the rest).
+       channel currents of their devices on vdd (MNR carries all of RRN's current, the
+       pfets the rest), found by their terminals.
    * - lobuf_stop_ua
      - The same sum at the operating point.
    * - gate_boost_db
@@ -128,6 +132,20 @@ The printed figures are listed below.
      - The same at 7.32 GHz, the third LO harmonic.
    * - overlap_pct
      - The share of the window in which both RF pairs conduct (see below).
+   * - lo_leak_if_mv, lo_leak_out_mv
+     - Fourier amplitude at 2.44 GHz of the differential IF nodes and of if_out, the LO's
+       feedthrough, which an imbalance of the pair source nodes raises.
+   * - if_cm_ripple_mv
+     - Peak-to-peak common mode of the IF amplifier's inputs over 50-150 ns of the direct
+       run, the LO-rate ripple that costs the amplifier gain.
+   * - direct_gain_db
+     - At 0.6 V pp only, a second transient after the RF tone moves to 2.45 GHz (150 ns,
+       largest step 10 ps): the 10 MHz amplitude at if_out over 50-150 ns (one IF cycle
+       after the output pole has settled) over the matched amplitude.
+   * - composed_minus_direct_db
+     - conv_gain_db less direct_gain_db. It holds the IF amplifier's loss to the LO-rate
+       ripple, which its .ac gain cannot see, and the small difference between the
+       composed figure's 40 MHz core reading and the direct run's 10 MHz.
 
 For overlap_pct the channel currents of pair A (ia) and pair B (ib) are resampled by
 linear interpolation onto eight uniform points for each record point in the window, so
@@ -572,3 +590,51 @@ below.
    * - pair_gm1_ms, pair_iip3_gate_mv, gate_gain_db, core_c3
      - The on pair's gm1 and its input intercept at the gates, the gate network's gain and
        the core's cubic of the tables.
+
+15 Device probes and the deck runner
+------------------------------------
+
+Extraction renumbers a leaf's devices and draws each finger as a device of its own, so no
+bench names a device. The chain, psrr, cmfb and noise decks write a probe as
+``@IDS path subckt model drains sources@`` (the summed channel current of every instance of
+that model between those nets, in either order) or ``@DEV path subckt model drains sources
+param@`` (one parameter of the first such instance). ``benches/deck.py`` runs such a deck as
+a signoff command: it resolves each probe against the netlist that signoff hands it
+(measure.devices), writes the deck with the corner's header and that netlist, saves every
+probed vector when the deck saves selectively, puts the corner's parameters after the deck's
+own, runs ngspice, fails on any error line, prints the figures and runs the deck's post
+script. A probe that finds no device stops the run. ngspice's BSIM4 reports a device's id in
+its own direction of conduction, so the fingers' currents add whatever terminal the netlist
+names drain. The trim bench finds the aux pair and the DAC units the same way.
+
+16 Leaf benches
+---------------
+
+Each drawn leaf has a bench of its own in its configuration, judged at tt and two extreme
+corners on its extracted netlist. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Bench
+     - What it measures
+   * - ``benches/rfcore_cell.sp``
+     - The core with its CMFB and bias leaves, LO frozen in phase A, gain from an AC-coupled
+       differential source on the gates to the IF nodes at 40 MHz into 0.3 pF a side; the
+       pair source nodes' capacitance at 40 MHz with both tails off.
+   * - ``benches/lobuf_cell.sp``
+     - One buffer from a 0.42 V pp LO (50 ohm) into C_LO and a pair source node with two
+       pair devices and a tail: the node's swing over 25-75 ns, out's levels and high time.
+   * - ``benches/cmfb_cell.sp``
+     - The common-mode loop of the amplifier, two load shares and a model of the IF
+       common-mode node (13.9 kohm, 1.95 pF), broken at vcmfb: phase margin and UGB.
+   * - ``benches/bias_cell.sp``
+     - Copies of the RF tail on vbtail and vbtail2: their currents from a 10 uA iref, with
+       every other level printed and held to a sane range.
+   * - ``benches/iftest_cell.sp``
+     - The switch's on-resistance at an IF common mode of 0.9 V, the path's resistance pin
+       to IF node, and the open switch's capacitance on each IF node.
+   * - ``benches/ifamp_cell.sp``, ``benches/idac_cell.sp``
+     - The IF amplifier's gain at 10 MHz into its load at code 0; the DAC's differential
+       nonlinearity over 30 seeds.
