@@ -428,6 +428,11 @@ of revision 4 added lesser points, kept as L1 to L3. Each is kept here as above.
      - minor
      - Figures are quoted only from signoff runs or decks run with its start-up file.
      - The design notes name the run of every figure.
+   * - D6
+     - At tt and 0.9 V pp of LO the macro drew 10.10 mW; power was judged at 0.6 V pp only.
+     - moderate
+     - Smaller LO buffer inverter and driver (design note: lobuf driver power).
+     - CI: row power_range at 0.42 and 0.9 V pp.
    * - L1
      - Benches that probe devices by instance name fail on extracted leaves, which
        renumber devices and split fingers.

@@ -77,7 +77,7 @@ proc ringbar {x nf side} { return [expr {$x + $side * ($nf * 0.24 + 0.57)}] }
 # devices
 # ------------------------------------------------------------------
 # generator w is the width of one finger
-# MN1-MN5 8/0.15, MP1-MP3 24/0.15, MP4 32/0.15, MP5 and MPR 20/0.15
+# MN1-MN4 8/0.15, MN5 6/0.15, MP1-MP3 24/0.15, MP4 32/0.15, MP5 15/0.15, MPR 20/0.15
 # The stages' drain stripes (the generator's source side) carry metal1 over
 # their middle 40 % only, where the drain strap lands: full stripes put about
 # 0.9 fF of sidewall to the source stripes per finger pair on each stage
@@ -86,11 +86,12 @@ set cov 40
 set mn_dev   [device sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 2 guard 1 viasrc $cov]
 set mpc_dev  [device sky130_fd_pr__pfet_01v8 w 6 l 0.15 nf 4 guard 1 viasrc $cov]
 set mp4_dev  [device sky130_fd_pr__pfet_01v8 w 8 l 0.15 nf 4 guard 1 viasrc $cov]
-set mp5_dev  [device sky130_fd_pr__pfet_01v8 w 5 l 0.15 nf 4 guard 1 viasrc $cov]
+set mn5_dev  [device sky130_fd_pr__nfet_01v8 w 3 l 0.15 nf 2 guard 1 viasrc $cov]
+set mp5_dev  [device sky130_fd_pr__pfet_01v8 w 5 l 0.15 nf 3 guard 1 viasrc $cov]
 set mpr_dev  [device sky130_fd_pr__pfet_01v8 w 5 l 0.15 nf 4 guard 1]
-# driver MN6 16/0.15, MP6 64/0.15; replica MNR 2/0.15
+# driver MN6 16/0.15, MP6 48/0.15; replica MNR 2/0.15
 set mn6_dev  [device sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 4 guard 1]
-set mp6_dev  [device sky130_fd_pr__pfet_01v8 w 8 l 0.15 nf 8 guard 1]
+set mp6_dev  [device sky130_fd_pr__pfet_01v8 w 8 l 0.15 nf 6 guard 1]
 set mnr_dev  [device sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1 guard 1]
 # coupling MIMs 14 x 14, bias MIMs 10 x 10, gate resistors 6 um
 set cc_dev   [device sky130_fd_pr__cap_mim_m3_1 w 14 l 14]
@@ -150,8 +151,8 @@ set y_mn5 -5.0
 set x_mp6 [expr {$x_mp5 + 6.75}]
 set y_mp6  6.8
 set y_mn6 -5.0
-set x_x5  [expr {$x_mp6 - 8 * 0.24 - 0.4}]
-set x_out [expr {$x_mp6 + 3.4}]
+set x_x5  [expr {$x_mp6 - 6 * 0.24 - 0.4}]
+set x_out [expr {$x_mp6 + 2.92}]
 set x_right [expr {$x_out + 0.6}]
 
 # ------------------------------------------------------------------
@@ -325,17 +326,17 @@ hwire m2 $y_bn [expr {$x_rrn + 0.415}] [expr {[lindex $x_col 3] + $dx_mos - 0.88
 # x4: the fourth stage's drain straps onto one joiner of both gates
 set x $x_mp5
 place $mp5_dev $x $y_mp5
-place $mn_dev $x $y_mn5
-gate $x $y_mp5 5 4 0.32 -1 $y_mp5 $y_mp5 $x_x4
-gate $x $y_mn5 4 2 0.275 -1 $y_mn5 $y_mn5 $x_x4
+place $mn5_dev $x $y_mn5
+gate $x $y_mp5 5 3 0.32 -1 $y_mp5 $y_mp5 $x_x4
+gate $x $y_mn5 3 2 0.275 -1 $y_mn5 $y_mn5 $x_x4
 vwire m1 $x_x4 -$y_cap [expr {$y_mp5 + 2.82}] 0.23
 
-set xt [ringbar $x 4 1]
-strap $x 4 0 [expr {$y_mp5 + 1.6}] [stripe $x 4 0] $xt
+set xt [ringbar $x 3 1]
+strap $x 3 0 [expr {$y_mp5 + 1.6}] [stripe $x 3 0] $xt
 ringtap $xt [expr {$y_mp5 + 1.6}]
 via2 $xt [expr {$y_mp5 + 1.6}]
 vwire m3 $xt [expr {$y_mp5 + 1.6}] $y_vdd 0.6
-strap $x 4 1 $y_mp5 [stripe $x 4 1] $x_x5
+strap $x 3 1 $y_mp5 [stripe $x 3 1] $x_x5
 via1 $x_x5 $y_mp5
 
 set xt [ringbar $x 2 1]
@@ -353,18 +354,18 @@ via1 $x_x5 $y_mn5
 set x $x_mp6
 place $mp6_dev $x $y_mp6
 place $mn6_dev $x $y_mn6
-gate $x $y_mp6 8 8 0.32 -1 $y_mp6 $y_mp6
+gate $x $y_mp6 8 6 0.32 -1 $y_mp6 $y_mp6
 gate $x $y_mn6 4 4 0.275 -1 $y_mn6 $y_mn6 $x_x5
 vwire m1 $x_x5 [expr {$y_mn6 - 2.275}] [expr {$y_mp6 + 4.32}] 0.23
 
 # MP6: two drain straps onto out, two source straps onto the vdd trunk
-set xt [ringbar $x 8 1]
+set xt [ringbar $x 6 1]
 foreach dy {-1.0 -3.0} {
-    strap $x 8 1 [expr {$y_mp6 + $dy}] [stripe $x 8 1] $x_out 0.5
+    strap $x 6 1 [expr {$y_mp6 + $dy}] [stripe $x 6 1] $x_out 0.5
     via2 $x_out [expr {$y_mp6 + $dy}]
 }
 foreach dy {1.0 3.0} {
-    strap $x 8 0 [expr {$y_mp6 + $dy}] [stripe $x 8 0] $x_out 0.5
+    strap $x 6 0 [expr {$y_mp6 + $dy}] [stripe $x 6 0] $x_out 0.5
     ringtap $xt [expr {$y_mp6 + $dy}]
     via2 $x_out [expr {$y_mp6 + $dy}]
 }

@@ -199,7 +199,7 @@ C {devices/lab_pin.sym} 1580 1500 0 0 {name=l88 sig_type=std_logic lab=g4p}
 C {devices/lab_pin.sym} 1620 1530 0 1 {name=l89 sig_type=std_logic lab=x4}
 C {devices/lab_pin.sym} 1620 1500 0 1 {name=l90 sig_type=std_logic lab=vdd}
 T {MP4: 32/0.15 near its threshold, wide enough that the swing of x3 lifts x4 fully at ss_hot} 1640 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=MN5 L=0.15 W=8 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=MN5 L=0.15 W=6 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -208,8 +208,8 @@ C {devices/lab_pin.sym} 20 1770 0 1 {name=l91 sig_type=std_logic lab=x5}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l92 sig_type=std_logic lab=x4}
 C {devices/lab_pin.sym} 20 1830 0 1 {name=l93 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1800 0 1 {name=l94 sig_type=std_logic lab=vss}
-T {MN5: 8/0.15, a logic inverter at fanout 2 into the driver} 40 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1800 0 0 {name=MP5 L=0.15 W=20 nf=4 mult=1
+T {MN5: 6/0.15 in 3 um fingers, a logic inverter at fanout 3 into the driver} 40 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1800 0 0 {name=MP5 L=0.15 W=15 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -218,7 +218,7 @@ C {devices/lab_pin.sym} 420 1770 0 1 {name=l95 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 1800 0 0 {name=l96 sig_type=std_logic lab=x4}
 C {devices/lab_pin.sym} 420 1830 0 1 {name=l97 sig_type=std_logic lab=x5}
 C {devices/lab_pin.sym} 420 1800 0 1 {name=l98 sig_type=std_logic lab=vdd}
-T {MP5: 20/0.15 (2.5x n): its slower rise keeps the high and low times of out near equal at every corner} 440 1840 0 0 0.2 0.2 {}
+T {MP5: 15/0.15 (2.5x n): its slower rise keeps the high and low times of out near equal at every corner} 440 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=MN6 L=0.15 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -229,7 +229,7 @@ C {devices/lab_pin.sym} 780 1800 0 0 {name=l100 sig_type=std_logic lab=x5}
 C {devices/lab_pin.sym} 820 1830 0 1 {name=l101 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 1800 0 1 {name=l102 sig_type=std_logic lab=vss}
 T {MN6: 16/0.15 in 4 um fingers, pulls the pair source down through C_LO} 840 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=MP6 L=0.15 W=64 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=MP6 L=0.15 W=48 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -238,4 +238,4 @@ C {devices/lab_pin.sym} 1220 1770 0 1 {name=l103 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 1800 0 0 {name=l104 sig_type=std_logic lab=x5}
 C {devices/lab_pin.sym} 1220 1830 0 1 {name=l105 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1220 1800 0 1 {name=l106 sig_type=std_logic lab=vdd}
-T {MP6: 64/0.15, lifts the pair source through C_LO against the conducting pair} 1240 1840 0 0 0.2 0.2 {}
+T {MP6: 48/0.15, lifts the pair source through C_LO against the conducting pair; 64 um only spent power} 1240 1840 0 0 0.2 0.2 {}
