@@ -12,13 +12,17 @@ Description
 ===========
 
 Orpwell is a receive mixer hard macro on SKY130 (sky130A) for a wearable SoC. It converts
-a 2.4 GHz RF input to an IF of a few tens of MHz and drives a single-ended IF output. The
+a 2.4 GHz RF input to an IF and drives a single-ended IF output. The
 core is a switched transconductor: two cross-connected nfet_01v8 pairs whose sources the LO
 buffers switch through MIM coupling capacitors. An IF amplifier follows, whose third-order
 term is cancelled by an auxiliary PMOS pair (derivative superposition). The auxiliary
 pair's tail is a 4-bit current DAC, and its code is trimmed once per die at 25 C and 1.5 V
 through the macro's own IF test path. The macro runs from one 1.5 V supply (1.4 to 1.6 V)
 over -20 to 85 C and takes a 10 uA bias current.
+
+The IF amplifier's output pole (near 7.8 MHz at tt into the specified load) sets the band
+at if_out. The conversion gain of Section 5, composed as the specification defines it,
+therefore holds for an IF near 10 MHz at if_out. Figure 6.2 gives it against the IF.
 
 Every block is drawn and extracted, and every figure below comes from the extracted
 layouts. A real-number SystemVerilog model (model/orpwell.sv) serves chip-level simulation; its
@@ -34,7 +38,7 @@ extracted); Section 5 gives every row at every corner.
      - Typical (tt)
      - Worst corner or seed
      - Limit
-   * - Conversion gain, -40 dBm, composed
+   * - Conversion gain, -40 dBm, composed: core at 40 MHz, IF amplifier at 10 MHz
      - 25.9 dB
      - 23.8 dB (ff_hot)
      - at least 20 dB at tt, 18 dB at every corner
@@ -102,7 +106,7 @@ sign-off run (rfg_dc_v, out_dc_v, iref_pin_v; every leaf extracted).
    * - rfg_p, rfg_n
      - signal, RF
      - input
-     - DC set inside, 1.13 V at tt (1.06-1.20 V over the corners); -40 dBm nominal, 100 ohm differential source
+     - DC set inside, 1.13 V at tt (1.06-1.20 V over the corners); -40 dBm nominal, 100 ohm differential source; the source is AC-coupled (DC block)
      - RF inputs at the pair gates, each with its shunt MIM inside; the series gate inductors (L_G up to 10 nH, Q 10 or better) stand outside
    * - lo_p, lo_n
      - signal, LO
@@ -309,25 +313,27 @@ The trim runs once per die at 25 C and 1.5 V through the die's own test pins. Th
 performs the following steps.
 
 1. Apply vdd = 1.5 V at 25 C and 10 uA into iref. Hold lo_p and lo_n at 0 V through
-   50 ohm (LO stopped), terminate rfg_p and rfg_n in 50 ohm each, drive ift_p and ift_n at
+   50 ohm (LO stopped), terminate rfg_p and rfg_n in 50 ohm each through a DC block (10 pF
+   or more a side), so that their DC level stays as set inside, drive ift_p and ift_n at
    0.75 V from 50 ohm each, and set test_en high. Wait 10 us (the start-up row).
 2. For each code from 0 to 15, set trim[3:0] and wait 2 us for the IF amplifier's input
    coupling and the DAC to settle.
 3. Apply a single 10 MHz tone differentially to ift_p and ift_n, measure its amplitude at
    if_out, and scale the two-tone drive so that each tone reads 100 mV peak at if_out
    (about 0.4 V peak a tone at each pin at most).
-4. Apply the two tones (9.5 and 10.5 MHz) and capture if_out over 2 us (one common period
-   of the tones). IM3 is the larger product (8.5 or 11.5 MHz) over the smaller tone. Each
+4. Apply the two tones (9.5 and 10.5 MHz), wait 1.5 us for the IF amplifier's input
+   coupling to settle, then capture if_out over 2 us (one common period of the tones). IM3 is the larger product (8.5 or 11.5 MHz) over the smaller tone. Each
    tone must read 100 mV within 15 %.
 5. Keep the code of the lowest IM3. Its IM3 must be at most -50 dBc, and the code-0 IM3
    at least 6 dB above it; a die that misses either is rejected.
 6. Store the kept code in the SoC's trim register, which drives trim[3:0] whenever the
    macro is powered. Set test_en low and tie ift_p and ift_n to vss.
 
-The stimulus and capture take about 5 us a code (2 us settling, 1 us for the gain tone,
-2 us for the two-tone), so about 0.1 ms for the 16 codes and the start-up together. The
-tester's own instrument set-up and data transfer are not included; with a digitiser that
-needs about 1 ms to re-arm between captures the sequence takes about 35 ms. The trim bench
+The stimulus and capture take about 6.5 us a code (2 us settling, 1 us for the gain tone,
+1.5 us for the two tones to settle and 2 us of capture), so about 0.11 ms for the 16 codes
+and the start-up together. The tester's own instrument set-up and data transfer are not
+included; with a digitiser that needs about 1 ms to re-arm between its 32 captures (the
+gain tone and the two tones at each code) the sequence takes about 32 ms. The trim bench
 (benches/trim.py) runs steps 1 to 5 on the whole macro at every corner and mismatch seed,
 then holds the kept code at the corner's supply and temperature (the held IM3 row).
 

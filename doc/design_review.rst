@@ -377,8 +377,9 @@ Revision 4, part 1: the LO range and the other five leaves drawn
 -----------------------------------------------------------------
 
 A reading of the macro as built through revision 3 (copies of the sign-off's chain decks
-with one setting changed, rerun with signoff's start-up file) added D1 to D5; the review
-of revision 4 added lesser points, kept as L1 to L3. Each is kept here as above.
+with one setting changed, rerun with signoff's start-up file) added D1 to D5, and later
+readings of the power row and the documents D6 and D7; the review of revision 4 added
+lesser points, kept as L1 to L3. Each is kept here as above.
 
 .. list-table::
    :header-rows: 1
@@ -433,6 +434,12 @@ of revision 4 added lesser points, kept as L1 to L3. Each is kept here as above.
      - moderate
      - Smaller LO buffer inverter and driver (design note: lobuf driver power).
      - CI: row power_range at 0.42 and 0.9 V pp.
+   * - D7
+     - Tester steps put 50 ohm on the RF pins at DC and captured IM3 from the tones' start;
+       the gain's IF went unstated.
+     - moderate
+     - Documents corrected: DC blocks, 1.5 us settling, gain held near 10 MHz IF.
+     - Trim bench, unchanged.
    * - L1
      - Benches that probe devices by instance name fail on extracted leaves, which
        renumber devices and split fingers.

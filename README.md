@@ -3,9 +3,12 @@
 Orpwell is a 2.4 GHz receive mixer hard macro on SKY130 (sky130A) for a wearable
 health-monitor SoC, on a 1.5 V core supply (1.4 to 1.6 V) over -20 to 85 C. A
 switched-transconductor core, driven at its pair sources by two LO buffers, converts the RF
-tone to a 40 MHz-class IF; an IF amplifier follows, whose third-order term is cancelled by
-an auxiliary PMOS pair (derivative superposition) with a 4-bit trimmed tail current. The
-trim code is a pin bus, set once per die at 25 C and 1.5 V.
+tone to an IF; an IF amplifier follows, whose third-order term is cancelled by an auxiliary
+PMOS pair (derivative superposition) with a 4-bit trimmed tail current. The trim code is a
+pin bus, set once per die at 25 C and 1.5 V. The IF amplifier's output pole (near 7.8 MHz
+at tt into the specified load) sets the band at if_out, so the conversion gain, composed as
+the specification defines it (the core at 40 MHz, the IF amplifier at 10 MHz), holds for an
+IF near 10 MHz at if_out. The datasheet's Figure 6.2 gives it against the IF.
 
 ```
  rf_p/rf_n --L_G (bench model)--> rfg_p/rfg_n
@@ -82,9 +85,10 @@ to the plan while building.
 ## Production trim
 
 The trim runs once per die at 25 C and 1.5 V, through the die's own test pins: iref on,
-LO stopped, RF pins terminated, test_en high; for each code 0 to 15 the two tones (9.5 and
-10.5 MHz, differential into ift_p/ift_n from 50 ohm a side about 0.75 V) are scaled so that
-each reads 100 mV peak at if_out, and IM3 is recorded; the lowest-IM3 code is kept and
+LO stopped, RF pins terminated through DC blocks, test_en high; for each code 0 to 15 the
+two tones (9.5 and 10.5 MHz, differential into ift_p/ift_n from 50 ohm a side about 0.75 V)
+are scaled so that each reads 100 mV peak at if_out, and IM3 is recorded once the IF
+amplifier's input coupling has settled; the lowest-IM3 code is kept and
 test_en goes low. The trim bench (`benches/trim.py`) runs exactly this on the whole macro at
 every corner and mismatch seed, then holds the kept code at the corner's supply and
 temperature. It also prints the test path's own IM3 at the core's IF nodes (project row
