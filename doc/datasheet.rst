@@ -55,9 +55,9 @@ extracted); Section 5 gives every row at every corner.
      - -24.0 dB (ff_hot)
      - at most -20 dB
    * - Supply power, LO running
-     - 9.76 mW
-     - --
-     - at most 10 mW
+     - 9.21 mW
+     - 9.55 mW (tt, LO at 0.9 V pp)
+     - at most 10 mW at tt
    * - DSB noise figure, estimate
      - 14.7 dB
      - --
@@ -67,8 +67,8 @@ extracted); Section 5 gives every row at every corner.
      - -17.6 dBm (ff_cold)
      - -12 dBm (stretch, not met)
    * - Model's conversion gain against the transistors
-     - 0.016 dB
-     - 0.027 dB (ff_cold)
+     - 0.017 dB
+     - 0.028 dB (ff_cold)
      - at most 1 dB
 
 Block diagram
@@ -291,10 +291,10 @@ therefore keeps a lower code than the transistors do (Figure 6.1), and its IM3 a
 whole-chain IIP3 are estimates; the IM3 rows are judged on the transistors alone. Below
 about 3 MHz of IF the model reads high by the missing high-pass.
 
-At the five corners the model's composed gain lies within 0.015 to 0.026 dB of the
+At the five corners the model's composed gain lies within 0.013 to 0.028 dB of the
 transistors' at every code (model bench). Its trim search keeps code 8 at every corner,
 where the transistors' keeps code 10 (Figure 6.1), and its whole-chain IIP3 after that
-trim is -16.7 to -17.4 dBm, set by the RF pairs' cubic. The transistors themselves, with
+trim is -16.8 to -17.6 dBm, set by the RF pairs' cubic. The transistors themselves, with
 the LO running and a -40 dBm two-tone at code 10, read an IM3 of -51.9 dBc at tt (about
 -14.1 dBm of IIP3; a run outside CI, design note: core gain cut at the IF shunt), so the
 model's free-source-node cubic reads the pairs about 3 dB less linear than they are.
@@ -351,8 +351,10 @@ LO level
    peak to peak a side from 50 ohm with 50 ps edges (0.6 V nominal): the RF pairs switch
    fully (lo_switching_range), the pair sources stay at or below 1.8 V
    (tail_vds_range) and the conversion gain holds (conv_gain_range) at both ends of that
-   range at every corner. A smaller or slower LO makes the core a modulated
-   transconductor, which lowers the gain and raises the noise.
+   range at every corner. The LO buffers' current rises with the LO level, and the supply
+   power at tt is 8.85 mW at 0.42 V pp and 9.55 mW at 0.9 V pp (power_range). A smaller
+   or slower LO makes the core a modulated transconductor, which lowers the gain and
+   raises the noise.
 
 Gate inductor
    Each RF input needs a series inductor outside the macro (bond wire, package or SoC

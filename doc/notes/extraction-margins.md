@@ -42,3 +42,6 @@
     moved slightly (the extracted tail current reads 0.7-0.9 % low, design note: bias layout
     diffusion squares). These rows are judged at the worst of ten seeds, and moves of this
     size lie within their seed-to-seed spread (1-2 dB sigma).
+- Later: at 0.9 V pp of LO the same drawing drew 10.10 mW at tt. The LO buffers' inverter
+  and driver were made smaller, and power is now 9.55 mW there (design note: lobuf driver
+  power).
