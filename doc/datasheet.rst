@@ -12,12 +12,12 @@ Description
 ===========
 
 Orpwell is a receive mixer hard macro on SKY130 (sky130A) for a wearable SoC. It converts
-a 2.4 GHz RF input to an IF and drives a single-ended IF output. The
-core is a switched transconductor: two cross-connected nfet_01v8 pairs whose sources the LO
-buffers switch through MIM coupling capacitors. An IF amplifier follows, whose third-order
-term is cancelled by an auxiliary PMOS pair (derivative superposition). The auxiliary
-pair's tail is a 4-bit current DAC, and its code is trimmed once per die at 25 C and 1.5 V
-through the macro's own IF test path. The macro runs from one 1.5 V supply (1.4 to 1.6 V)
+a 2.4 GHz RF input to an IF and drives a single-ended IF output. The core is a switched
+transconductor: two cross-connected nfet_01v8 pairs whose sources the LO buffers switch
+through MIM coupling capacitors. An IF amplifier follows, whose third-order term is
+cancelled by an auxiliary PMOS pair (derivative superposition). The auxiliary pair's tail
+is a 4-bit current DAC, and its code is trimmed once per die at 25 C and 1.5 V through the
+macro's own IF test path. The macro runs from one 1.5 V supply (1.4 to 1.6 V)
 over -20 to 85 C and takes a 10 uA bias current.
 
 The IF amplifier's output pole (near 7.8 MHz at tt into the specified load) sets the band
@@ -322,7 +322,8 @@ performs the following steps.
    if_out, and scale the two-tone drive so that each tone reads 100 mV peak at if_out
    (about 0.4 V peak a tone at each pin at most).
 4. Apply the two tones (9.5 and 10.5 MHz), wait 1.5 us for the IF amplifier's input
-   coupling to settle, then capture if_out over 2 us (one common period of the tones). IM3 is the larger product (8.5 or 11.5 MHz) over the smaller tone. Each
+   coupling to settle, then capture if_out over 2 us (one common period of the tones).
+   IM3 is the larger product (8.5 or 11.5 MHz) over the smaller tone. Each
    tone must read 100 mV within 15 %.
 5. Keep the code of the lowest IM3. Its IM3 must be at most -50 dBc, and the code-0 IM3
    at least 6 dB above it; a die that misses either is rejected.
